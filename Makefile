@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build cells test signoff unit typical count-factor clean
+.PHONY: all build cells test signoff unit typical count-factor crossings clean
 
 all: build
 
@@ -41,3 +41,24 @@ count-factor: build
 
 clean:
 	rm -rf build
+
+# CROSSINGS
+# Each block's shortest bench once at the crossings that the ranges allow, outside CI. The
+# passives crossings are corners of signoff/crossings.toml; slow and cold is the locked ss corner.
+# Results go to build/crossings/summary.txt and are recorded in doc/crossings.rst.
+CROSSING_BENCHES := trim gain im3 startup testmode
+CROSSING_RUNS := tafbiquad.toml:ss tafbiquad.toml:ff:vdd=1.62 crossings.toml:ss_low_rc crossings.toml:ff_high_rc
+
+crossings: build
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	@set -e; for run in $(CROSSING_RUNS); do \
+	  config=$${run%%:*}; rest=$${run#*:}; corner=$${rest%%:*}; at=""; \
+	  case $$rest in *:*) at="--at $${rest#*:}";; esac; \
+	  for bench in $(CROSSING_BENCHES); do \
+	    echo "== $$config $$bench $$corner $$at"; \
+	    signoff sim signoff/$$config $$bench --corner $$corner $$at \
+	      >build/crossings/$$bench.$$corner.log 2>&1 || echo "$$bench $$corner: run failed"; \
+	    grep -E "^$$bench |^row |run failed" build/crossings/$$bench.$$corner.log || echo "$$bench $$corner: no figures"; \
+	  done; \
+	done | tee build/crossings/summary.txt

@@ -148,6 +148,20 @@ def saturation_margins(run_dir, start):
     return margins
 
 
+def gain_bench(run_dir, code, trim):
+    text = simulate("otagain.sp", run_dir, "otagain", code=code)
+    names = {"gain_db_mode0": "filter_db", "gain_db_mode1": "test_db"}
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"(gain_db_mode[01]) = (\S+)$", line.strip())
+        if match:
+            found[names[match.group(1)]] = float(match.group(2))
+    if set(found) != set(names.values()):
+        raise MeasureError(f"otagain run printed {sorted(found)}, not both modes")
+    for name in ("filter_db", "test_db"):
+        emit(name, found[name])
+
+
 def testmode_bench(run_dir, code, trim, noise_pa_rthz):
     simulate("testmode.sp", run_dir, "testmode", code=code, noise=f"{noise_pa_rthz:.4g}e-12")
     fc = trim.cutoff(code)
@@ -171,7 +185,7 @@ T_ON = 0.5e-6
 
 def main():
     parser = argparse.ArgumentParser(prog="python3 benches/trimmed.py")
-    parser.add_argument("bench", choices=["filter", "noise", "im3", "testmode"])
+    parser.add_argument("bench", choices=["filter", "noise", "im3", "gain", "testmode"])
     parser.add_argument("--noise-pa-rthz", type=float, default=10.0,
                         help="input noise density that sizes the test-mode start current")
     args = parser.parse_args()
@@ -186,6 +200,8 @@ def main():
         noise_bench(run_dir, code, trim)
     elif args.bench == "im3":
         im3_bench(run_dir, code, trim)
+    elif args.bench == "gain":
+        gain_bench(run_dir, code, trim)
     else:
         testmode_bench(run_dir, code, trim, args.noise_pa_rthz)
 
