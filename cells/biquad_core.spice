@@ -38,16 +38,16 @@ XStn2 o2n tenb v1n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 * capacitance, which then stays the same in both modes.
 XSh v1p v1n ishunt vtune_n vtune_p vdd vss shunt
 
-* COMMON-MODE RECOVERY CLAMPS
+* COMMON-MODE RECOVERY
 * OTA1 and OTA3 act as two inverters on the common mode once a node leaves the tails' window, so the
-* core can latch with V1 near vdd and Vout low, or the reverse. The low node drags its input pair's
-* sources down, and the amplifiers run out of authority because only a quarter of each PMOS tail is
-* steered. Two sets of clamps break both states in both modes. They stay off in operation, where V1
-* and Vout on one side differ by the signal alone (about 0.2 V) and sit 0.78 V or more below vdd.
+* core can latch with V1 high and Vout low, or the reverse. Only a quarter of each PMOS tail is
+* steered, which cannot pull a starved input pair back. Two circuits break both states in both modes.
 
 * Cross clamps
-* Each conducts once its node is a threshold away from the node on the same side of the other
-* capacitor. The NMOS bodies at ground add body effect at the normal common mode.
+* A hard latch (one node near a rail) takes both vn to ground, where the sense detector is blind.
+* Each clamp conducts once its node is a threshold away from the node on the same side of the other
+* capacitor, so they stay off in operation, where that difference is the signal alone (about 0.2 V).
+* The NMOS bodies at ground add body effect at the normal common mode.
 XMc1p v1p outp vss v1p sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=10.3 ps=10.3
 XMc1n v1n outn vss v1n sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=10.3 ps=10.3
 XMc2p outp v1p vss outp sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=10.3 ps=10.3
@@ -57,18 +57,11 @@ XMu1n vdd outn v1n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=1.1
 XMu2p vdd v1p outp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=10.3 ps=10.3
 XMu2n vdd v1n outn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=10.3 ps=10.3
 
-* High clamps
-* A node above vdd less one VSG of the narrow diode XMh0 starves the PMOS input pair it drives.
-* At ss, -40 C the cross clamps alone leave a latch at V1 = vdd - 0.56 V, so these pull any node
-* above about vdd - 0.65 V down. XMh1 matches the clamp devices, so the threshold is set by XMh0.
-XMh0 crg crg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMh1 crb crb crg crg sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=1.45 pd=12.9 ps=12.9
-* 1 uA, a tenth of OTA1's bias diode
-XMh2 crb ibias1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMh1p v1p crb vss v1p sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=1.45 pd=12.9 ps=12.9
-XMh1n v1n crb vss v1n sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=1.45 pd=12.9 ps=12.9
-XMh2p outp crb vss outp sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=1.45 pd=12.9 ps=12.9
-XMh2n outn crb vss outn sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=1.45 pd=12.9 ps=12.9
+
+* Sense detector
+* A soft latch leaves V1 and Vout about 0.6 V apart, inside the cross clamps' threshold at -40 C,
+* with vn1 and vn3 0.3 V or more apart. The detector ties V1 to Vout while they stay parted.
+XRec v1p v1n outp outn vn1 vn3 ibias1 vdd vss recovery
 
 * CAPACITORS
 * Totals of 1.0 pF at V1 and 1.55 pF at Vout per side; the MIMs are what the parasitics leave.
@@ -111,3 +104,44 @@ XMpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17 ps
 XMtp1 sp1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=12 ad=13.9 as=13.9 pd=100 ps=100
 XMtp2 sp2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=12 ad=13.9 as=13.9 pd=100 ps=100
 .ends shunt
+
+.subckt recovery v1p v1n outp outn vn1 vn3 ibias1 vdd vss
+
+* SENSE FILTER
+* About 267 kohm a side at ss into 0.45 pF across the pair's gates, a differential pole near 660 kHz.
+* Only the difference is filtered, because the pair rejects the dip that both vn share.
+XRf1 vn1 f1 vss sky130_fd_pr__res_high_po w=0.35 l=250
+XRf3 vn3 f3 vss sky130_fd_pr__res_high_po w=0.35 l=250
+XCf f1 f3 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+
+* BIAS
+* 1 uA, a tenth of OTA1's bias diode
+XMb1 pb ibias1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMb2 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* DETECTOR
+* 2 uA tail
+XMt ct pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=10.3 ps=10.3
+* W/L 0.25 keeps the pair in strong inversion, so it steers over about 0.2 V rather than a few UT.
+XM1 d1 f1 ct ct sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XM3 d3 f3 ct ct sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMl1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMl3 d3 d3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* THRESHOLD
+* The stack holds g low only while both halves carry their share. Each mirrors at 2 against the
+* 0.5 uA of XMr, so g rises once either half falls below about a quarter of the tail.
+XMs1 g d1 x vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMs3 x d3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMr g pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* EQUALIZERS
+* Small, because their junctions load V1 and Vout in operation, where g sits near ground.
+XMe1 v1p g outp vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMe2 v1n g outn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* WIRE LOADS
+Cw_f1 f1 vss 5f
+Cw_f3 f3 vss 5f
+Cw_g g vss 10f
+.ends recovery

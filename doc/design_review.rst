@@ -87,10 +87,11 @@ Findings
      - The common mode latches with V1 and Vout at opposite rails, and a powerup row that measures
        settling to the run's own final values passes the latched circuit.
      - high
-     - Cross clamps and high clamps in the core (doc/failures.rst). The startup bench forces
-       both latched states in both modes and holds filter mode to one common mode at V1 and Vout.
-     - startup bench (powerup row).
-     - fixed: 1.42 us at tt, 1.82 us at ss, 1.17 us at ff after the ramp.
+     - Cross clamps and a detector on vn1 - vn3 that ties V1 to Vout (doc/failures.rst). The
+       startup bench forces both latched states in both modes and holds filter mode to one common
+       mode at V1 and Vout, and the latch bench ramps mismatch samples at ss.
+     - startup bench (powerup row), latch bench (latch_free row, 250 samples at ss).
+     - fixed: 1.42 us at tt, 1.83 us at ss, 1.17 us at ff after the ramp.
    * - I2
      - Tails sized for headroom and offset put several hundred fF on the source nodes, so the
        lead grows and the test-mode start margin falls.

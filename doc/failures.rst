@@ -25,6 +25,48 @@ Common-mode latch at power-up
   the ramp and from both forced latched states (core with ideal bias currents, scratch runs).
   Neither set alone does. The startup bench now forces both latched states on the whole circuit
   and holds filter mode to one shared common mode at V1 and Vout.
+- **Later:** the high clamps were replaced by a detector on the sense nodes, because mismatch
+  samples at ss still latched (next entry).
+
+Common-mode latch under mismatch
+--------------------------------
+
+- **Seen:** the latch bench (a 1 us supply ramp in filter mode and one in test mode, with the
+  split between V1 and Vout averaged 3 us after the ramp) on the first circuit at ss, 250
+  mismatch samples. Five latched in filter mode (samples 59, 97, 125, 181 and 201) and 52 in test
+  mode, those five among them. Every one sat with V1 high and Vout low, 0.52 to 0.64 V apart,
+  with vn1 - vn3 at 0.34 to 0.38 V and vn3 near 0 V. Samples that did not latch kept the split
+  under 80 mV.
+- **Cause:** the cross clamps need about 0.6 V between V1 and Vout at -40 C, and the high clamps
+  act only above vdd - 0.65 V. These latches sit with V1 near 1.05 V and Vout near 0.35 V, inside
+  both thresholds.
+- **Attempt 1:** a detector on vn1 - vn3, filtered, driving NMOS pull-downs on whichever
+  capacitor was high, with both clamp sets removed. In scratch runs of the latch deck, samples 5,
+  6, 59 and 125 then latched hard with V1 at 1.5 V and Vout at 0 V. There both vn sit at ground,
+  where the detector sees no difference.
+- **Attempt 2:** the same pull-downs with the cross clamps back. Samples 6 and 59 relaxed between
+  the two soft latches every 0.75 us (V1 between 0.53 and 1.1 V), because a pull-down keeps
+  acting for a filter time constant after the nodes cross (scratch runs).
+- **Fix:** the detector now closes two NMOS switches that tie V1 to Vout on each side, which
+  cannot drive the nodes past each other. The cross clamps stay for the hard latch, and the high
+  clamps are gone. The filter is two 267 kohm poly resistors into a 0.45 pF MIM between the
+  detector's gates, a differential pole near 660 kHz at ss. Swept alone at nominal, the detector
+  fires at vn1 - vn3 of +192 and -209 mV at ss, +239 and -348 mV at tt, and +294 and -641 mV at
+  ff. On the same 250 samples at ss the latch bench gives at most 119 mV (sample 67, test mode),
+  and at tt and ff (40 samples each) at most 67 mV. The startup bench gives 1.83 us at ss,
+  1.42 us at tt and 1.17 us at ff, the noise bench 8.47 pA/rtHz at ff, and the trim bench at tt
+  code 61 with 50.76 MHz at the middle code.
+- **Off in operation:** with test mode oscillating at tt (0.32 V peak at Vout, nominal) vn1 - vn3
+  stays at 9 mV and the switch gate at 48 mV. With two tones of 33 uA at ss, code 7, they stay
+  at 31 mV and 32 mV.
+- **Still thin:** sample 67 at ss settles in test mode with vn3 74 mV below vnref and a 119 mV
+  split, because OTA1's common-mode amplifier has reached the end of its range. It holds there
+  to the end of an 8 us run with the switch gate at 47 mV, so it is not a latch, but it shows how
+  little authority the quarter steering keeps at ss.
+- **Operating points:** the offset bench at ss (5 samples) still needs ngspice's transient
+  fallback for one of its ten operating points (sample 5, code 0), against two for the first
+  circuit. Raising itl1, gminsteps or srcsteps did not change it. No run of the latch bench
+  needed the fallback, on either circuit.
 
 Common-mode loop margin at the first capacitor
 ----------------------------------------------

@@ -65,7 +65,7 @@ Every build, every sign-off configuration and the unit tests, as CI runs them:
 | file | contents |
 |---|---|
 | cells/ota.spice | LVT current-reuse pair, split tails, split N and P triode degeneration, common-mode amplifier |
-| cells/biquad_core.spice | three OTAs, four MIM capacitors, test-mode switches, shunt, common-mode recovery clamps |
+| cells/biquad_core.spice | three OTAs, four MIM capacitors, test-mode switches, shunt, cross clamps and a sense-node recovery detector |
 | cells/bias_dac.spice | reference mirrors, 7-bit tune DAC, replica for vtune_n, vtune_p and vnref (typed out by cells/bias_dac.py) |
 | cells/comparator.spice | NMOS pair with mirror load and output gates, off and clamped in filter mode |
 | cells/tafbiquad.spice | top netlist with the crossed common-mode links |
