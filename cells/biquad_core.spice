@@ -57,7 +57,6 @@ XMu1n vdd outn v1n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=1.1
 XMu2p vdd v1p outp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=10.3 ps=10.3
 XMu2n vdd v1n outn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=10.3 ps=10.3
 
-
 * Sense detector
 * A soft latch leaves V1 and Vout about 0.6 V apart, inside the cross clamps' threshold at -40 C,
 * with vn1 and vn3 0.3 V or more apart. The detector ties V1 to Vout while they stay parted.
