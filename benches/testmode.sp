@@ -36,10 +36,12 @@ Aout [done_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d] [done q7 q6 q5 q4 q3 q2 q1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(osc) v(done) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+save v(inp) v(inn) v(outp) v(outn) v(osc) v(done) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 tran 0.1n 4.4u 0 0.1n
 let vout = v(outp) - v(outn)
 wrdata vout.txt vout
+let v1 = v(inp) - v(inn)
+wrdata v1.txt v1
 wrdata osc.txt v(osc)
 wrdata count.txt v(done) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 .endc

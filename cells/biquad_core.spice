@@ -8,35 +8,73 @@ XBi3 ten tenb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 XBi4 ten tenb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * INTEGRATOR OTA1, V1 TO VOUT
-XO1 v1p v1n outp outn vn1 cm1 vnref ibias1 vtune_n vtune_p vdd vss ota
+XO1 v1p v1n outp outn vn1 cm1 vnref ibias1 vtune_n vtune_p vdd vss vss ota
 
 * DAMPING OTA2
-* Its outputs reach V1 crossed in filter mode (a loss) and straight in test mode (a gain).
-XO2 v1p v1n o2p o2n vn2 cm2 vnref ibias2 vtune_n vtune_p vdd vss ota
+* Its outputs reach V1 crossed in filter mode (a loss) and straight in test mode (a gain), where
+* its degeneration is bypassed, so it limits within a few n UT.
+XO2 v1p v1n o2p o2n vn2 cm2 vnref ibias2 vtune_n vtune_p vdd vss ten ota
 
-* Quarter bias in test mode
-* Three times OTA2's bias diode joins it in parallel, so OTA2 keeps a quarter of ibias2.
-XSq ibias2 ten qd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMq qd ibias2 vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=12 ad=17.4 as=17.4 pd=125 ps=125
+* TEST-MODE BIAS OF OTA2
+* In test mode 19 times OTA2's bias diode joins it, which leaves the diode 0.5 uA of the DAC's
+* 10 uA, and XMo adds twice the UT/R reference below (2.4 uA into the diode at tt). The plain pair's
+* Gm then follows 1/R like the poly shunt, not 1/UT, so the start margin holds over temperature and
+* the res corners. Tails of 12.6, 17.7 and 24.1 uA at ss, tt and ff (schematic op, code 64).
+XSq ibias2 ten qd vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17 ps=17
+XMq qd ibias2 vss vss sky130_fd_pr__nfet_01v8 w=380 l=1 nf=76 ad=110 as=110 pd=804 ps=804
+XMo ibias2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
+
+* UT/R reference
+* A 4:1 pair with 2.2 kohm under the wide side. ishunt, on only in test mode, feeds the diode side
+* and starts it. In filter mode the mirror gates go to vdd and the diode to ground.
+* L 0.5 keeps the gate area small: at L 1 the 2 uA start current took 400 ns to charge it.
+XMr1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
+XMr2 pg ng rs vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=23.2 as=23.2 pd=169 ps=169
+XRr rs vss vss sky130_fd_pr__res_high_po w=1 l=6
+XMr3 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
+XMr4 ng pg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
+XSr1 pg ten vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSr2 ng tenb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSr3 ishunt ten ng vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * FEEDBACK OTA3, VOUT TO V1
-XO3 outp outn v1n v1p vn3 cm3 vnref ibias3 vtune_n vtune_p vdd vss ota
+XO3 outp outn v1n v1p vn3 cm3 vnref ibias3 vtune_n vtune_p vdd vss vss ota
 
 * TEST-MODE SWITCHES
-* Transmission gates in series with a current output, so their 1 kohm adds no loss at V1.
-XSfp1 o2p tenb v1n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSfp2 o2p ten v1n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSfn1 o2n tenb v1p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSfn2 o2n ten v1p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XStp1 o2p ten v1p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XStp2 o2p tenb v1p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XStn1 o2n ten v1n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XStn2 o2n tenb v1n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Transmission gates in series with OTA2's current outputs. LVT because V1 sits near 0.73 V at ss,
+* -40 C, where standard devices of both types are off: there the old gates lagged OTA2 by about 45
+* deg at 50 MHz and C1 read 131% higher in test mode (caps bench, ss). Wider gates cut the w Ron Cd
+* term but add their junctions to C1: at W 40 they added 370 fF in filter mode.
+XSfp1 o2p tenb v1n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17 ps=17
+XSfp2 o2p ten v1n vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=17 ps=17
+XSfn1 o2n tenb v1p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17 ps=17
+XSfn2 o2n ten v1p vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=17 ps=17
+XStp1 o2p ten v1p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17 ps=17
+XStp2 o2p tenb v1p vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=17 ps=17
+XStn1 o2n ten v1n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17 ps=17
+XStn2 o2n tenb v1n vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=17 ps=17
+
+* BRIDGE DUMMY
+* Unbiased half-width copies of OTA2's input devices with source and drain tied, so each gate sees
+* the overlap of one drain. The NMOS is at L 0.15, because the overlap goes with width alone and the
+* shorter gate adds less to C1. Their drains run the other way round from OTA2's (straight in filter
+* mode, crossed in test mode), so V1p and V1n are bridged by one set of overlaps in both modes.
+XDn1 d1 v1p d1 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=169 ps=169
+XDp1 d1 v1p d1 vdd sky130_fd_pr__pfet_01v8_lvt w=35 l=0.35 nf=7 ad=10.2 as=10.2 pd=74 ps=74
+XDn2 d2 v1n d2 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=169 ps=169
+XDp2 d2 v1n d2 vdd sky130_fd_pr__pfet_01v8_lvt w=35 l=0.35 nf=7 ad=10.2 as=10.2 pd=74 ps=74
+XSd1f d1 tenb v1n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSd1g d1 ten v1n vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=17 ps=17
+XSd1t d1 ten v1p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSd1u d1 tenb v1p vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=17 ps=17
+XSd2f d2 tenb v1p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSd2g d2 ten v1p vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=17 ps=17
+XSd2t d2 ten v1n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSd2u d2 tenb v1n vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=17 ps=17
 
 * TEST-MODE SHUNT
-* A fifth of the OTA tied as a resistor (0.2 Gm). With no ishunt in filter mode it only adds its
-* capacitance, which then stays the same in both modes.
-XSh v1p v1n ishunt vtune_n vtune_p vdd vss shunt
+* About 5.5 kohm across V1, near Gm2'/1.6 (caps bench at ss, tt and ff)
+XSh v1p v1n ten tenb vdd vss shunt
 
 * COMMON-MODE RECOVERY CLAMPS
 * OTA1 and OTA3 act as two inverters on the common mode once a node leaves the tails' window, so the
@@ -71,9 +109,11 @@ XMh2p outp crb vss outp sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=
 XMh2n outn crb vss outn sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=1.45 pd=12.9 ps=12.9
 
 * CAPACITORS
-* Totals of 1.0 pF at V1 and 1.55 pF at Vout per side; the MIMs are what the parasitics leave.
-XC1p v1p vss sky130_fd_pr__cap_mim_m3_1 w=18.1 l=18.1
-XC1n v1n vss sky130_fd_pr__cap_mim_m3_1 w=18.1 l=18.1
+* Totals of 1.17 pF at V1 and 1.72 pF at Vout per side at 50 MHz, differential, filter mode (caps
+* bench, tt). The MIMs are what the parasitics leave: C1's went from 18.1 to 10.5 um once the test-mode
+* switches and the bridge dummy were added.
+XC1p v1p vss sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+XC1n v1n vss sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
 XC2p outp vss sky130_fd_pr__cap_mim_m3_1 w=24.4 l=24.4
 XC2n outn vss sky130_fd_pr__cap_mim_m3_1 w=24.4 l=24.4
 
@@ -84,30 +124,21 @@ Cw_outp outp vss 20f
 Cw_outn outn vss 20f
 Cw_o2p o2p vss 5f
 Cw_o2n o2n vss 5f
+Cw_d1 d1 vss 5f
+Cw_d2 d2 vss 5f
+Cw_pg pg vss 5f
+Cw_ng ng vss 5f
 .ends biquad_core
 
-.subckt shunt v1p v1n ishunt vtune_n vtune_p vdd vss
+.subckt shunt v1p v1n ten tenb vdd vss
 
-* DIODE-TIED INPUTS
-XMn1 v1p v1p sn1 sn1 sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8 ad=9.28 as=9.28 pd=66 ps=66
-XMn2 v1n v1n sn2 sn2 sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8 ad=9.28 as=9.28 pd=66 ps=66
-XMp1 v1p v1p sp1 sp1 sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=4 ad=4.06 as=4.06 pd=30 ps=30
-XMp2 v1n v1n sp2 sp2 sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=4 ad=4.06 as=4.06 pd=30 ps=30
+* Poly halves with the gate between them at V1's common mode, where it carries no differential signal
+XRp v1p rp vss sky130_fd_pr__res_high_po w=1 l=7
+XRn v1n rn vss sky130_fd_pr__res_high_po w=1 l=7
+XSn rp ten rn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17 ps=17
+XSp rp tenb rn vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
 
-* TRIODE DEGENERATION
-XRn1 sn1 vtune_n vn vn sky130_fd_pr__nfet_01v8_lvt w=0.6 l=1 ad=0.17 as=0.17 pd=1.8 ps=1.8
-XRn2 sn2 vtune_n vn vn sky130_fd_pr__nfet_01v8_lvt w=0.6 l=1 ad=0.17 as=0.17 pd=1.8 ps=1.8
-XRp1 sp1 vtune_p vp vp sky130_fd_pr__pfet_01v8_lvt w=1.8 l=1 ad=0.52 as=0.52 pd=4.2 ps=4.2
-XRp2 sp2 vtune_p vp vp sky130_fd_pr__pfet_01v8_lvt w=1.8 l=1 ad=0.52 as=0.52 pd=4.2 ps=4.2
-
-* TAILS
-* 12 uA per side from 2 uA. The PMOS tails carry the whole 12 uA, because V1's
-* common-mode loop takes up the difference.
-XMnb ishunt ishunt vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMtn1 sn1 ishunt vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 ad=6.96 as=6.96 pd=52 ps=52
-XMtn2 sn2 ishunt vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 ad=6.96 as=6.96 pd=52 ps=52
-XMnp pb ishunt vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17 ps=17
-XMtp1 sp1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=12 ad=13.9 as=13.9 pd=100 ps=100
-XMtp2 sp2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=12 ad=13.9 as=13.9 pd=100 ps=100
+* WIRE LOADS
+Cw_rp rp vss 2f
+Cw_rn rn vss 2f
 .ends shunt

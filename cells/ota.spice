@@ -1,5 +1,5 @@
 * Current into outp is +Gm (v(inp) - v(inn)) / 2, so the integrator needs no crossing.
-.subckt ota inp inn outp outn vn cm_in vnref ibias vtune_n vtune_p vdd vss
+.subckt ota inp inn outp outn vn cm_in vnref ibias vtune_n vtune_p vdd vss bypass
 
 * INPUT PAIRS
 * Bodies tie to the sources (NMOS in deep n-well), which keeps VGS low enough for the stack at ss, -40 C.
@@ -46,6 +46,15 @@ XMx pctl da vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.6 p
 * 5 uA diode, a third of each steered device. L 0.5 keeps the gate area on pctl small, which puts its
 * pole near 50 MHz, well above the common-mode loops' unity gain (at L 1 it sat at 13 MHz, PM 42 deg).
 XMpc pctl pctl vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21 ps=21
+
+* DEGENERATION BYPASS
+* Shorts each pair's sources in test mode, so OTA2 runs as a plain pair that limits within a few
+* n UT. 219 ohm (NMOS) and 659 ohm (PMOS) at ss, -40 C, 1.62 V against 5.4 and 8.3 kohm of 2/gm
+* at OTA2's test-mode current (schematic op, code 64). The PMOS rises to 956 ohm at ff.
+XBi1 bypass_b bypass vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XBi2 bypass_b bypass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XBn sn1 bypass sn2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBp sp1 bypass_b sp2 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=2.32 pd=18.3 ps=18.3
 
 * WIRE LOADS
 Cw_sn1 sn1 vss 5f

@@ -54,13 +54,16 @@ Findings
      - Test-mode start margin near 1.0 once the lead's damping and OTA2's lost overdrive at a
        quarter current are counted.
      - high
-     - Shunt at 0.2 Gm, start margin budget of 1.4.
-     - testmode bench (osc_start, count_error) at every corner.
-     - open: 170 ns at tt from noise alone, 1377 ns at ff, no oscillation at ss.
+     - OTA2 bypassed to a plain pair in test mode with its bias following UT/R, a poly shunt near
+       Gm2'/1.6, start margin budget of 1.4.
+     - testmode bench (osc_start, count_error) at every corner; caps bench for the negative and
+       shunt conductance at V1.
+     - met for osc_start: 329, 257 and 269 ns at ss, tt and ff. Margins of 1.59, 1.60
+       and 1.44 at V1 with Vout held, without the lead's damping, which is not yet measured.
    * - R6
      - A triode shunt cannot be biased at ss.
      - medium
-     - Shunt made as a fifth of the OTA tied as a resistor.
+     - Shunt made of two res_high_po halves with a gate between them at V1's common mode.
      - testmode bench.
      - fixed in the circuit; the start itself is R5.
    * - R7
@@ -108,11 +111,12 @@ Findings
        then grows until OTA1 and OTA3 compress (about 0.15 V per side at V1, their linear range),
        so fosc is 0.78 of fc at tt and 0.83 at ff, not 0.98.
      - high
-     - None yet. The shunt must stay linear beyond OTA2's saturation and the limit amplitude must
-       fall well inside OTA1's range, which needs a lower saturation current for OTA2 in test
-       mode with the start margin kept at 1.4.
-     - testmode bench (count_error, fosc_mhz printed).
-     - open, listed in signoff/pending.
+     - OTA2's degeneration bypassed in test mode, a linear poly shunt, a bridge dummy and LVT
+       crossing gates (Test mode at the corners in the failures document).
+     - testmode bench (count_error, fosc_ratio and v1_amp_mv printed); caps bench (C1 and C2 in
+       both modes).
+     - open: fosc/fc of 0.902, 0.881 and 0.841 at ss, tt and ff, count error 3.66% at
+       ff. C1 is 37% to 40% higher in test mode, and V1 swings 168 mV at tt.
 
 Headroom windows
 ----------------

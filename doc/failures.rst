@@ -50,11 +50,89 @@ Test mode at the corners
 ------------------------
 
 - **Seen:** no oscillation at ss (a 20 uA kick decays), a 1377 ns start and a 6.1% count error at
-  ff, and fosc of 0.78 of the cutoff at tt (testmode bench at each corner).
+  ff, and fosc of 0.78 of the cutoff at tt (testmode bench at each corner). The new caps bench
+  put C1 36% higher in test mode than in filter mode on that circuit (1186 and 1608 fF per side
+  at tt, code 64).
 - **Cause:** OTA2 at a quarter current keeps 0.58 of the full Gm and saturates at 15 uA, so the
   oscillation grows until OTA1 and OTA3 compress, and fosc then depends on the corner. At ss the
-  lowest codes give the largest triode resistance, whose lead damps the start.
-- **Fix:** none yet. The rows stand in signoff/pending.
+  lowest codes give the largest triode resistance, whose lead damps the start. C1 moves between
+  modes for four reasons: the gate-drain overlaps of OTA2's inputs bridge V1p and V1n only in test
+  mode, OTA2's gates lose the bootstrap of its degeneration, OTA2's phase at 50 MHz reads as a
+  capacitance of opposite sign in the two modes, and so does w Ron Cd of the crossing gates.
+- **Attempt 1:** OTA2's degeneration bypassed in test mode (a switch across each pair's sources,
+  added to the OTA), OTA2 at a quarter current, no shunt. The change of C1 grew to 66% at tt, 63%
+  at ff and 131% at ss (caps bench, code 64). At ss, -40 C, 1.62 V the standard-Vt crossing gates
+  sit at V1 = 0.73 V and are nearly off, and C1 read 3.0 pF in test mode already at 5 MHz.
+- **Attempt 2:** LVT crossing gates (W 8), a bridge dummy (unbiased copies of OTA2's inputs,
+  drains crossed the other way), a poly shunt of 8.8 kohm (two res_high_po halves with a gate
+  between them), and C1's MIM cut from 18.1 to 10.5 um to give back the 370 fF the gates and
+  the dummy add in filter mode. Start margins (negative over shunt conductance at V1) of 2.54,
+  2.13 and 1.50 at ss, tt and ff. The testmode bench started in 67, 75 and 231 ns with fosc/fc
+  of 0.910, 0.891 and 0.843 and 202, 247 and 114 mV peak differential at V1. The 1/UT of OTA2's
+  plain pair and the res corners move the margin the opposite way, so the amplitude, and with it
+  fosc/fc, followed the corner.
+- **Attempt 3:** OTA2's test-mode tail fed two thirds from a UT/R reference (a 4:1 pair over a
+  res_high_po), so its Gm follows the shunt's 1/R, with the shunt at 5.3 kohm. fosc/fc read
+  0.905, 0.883 and 0.841 at 138, 189 and 139 mV, but the start took 503, 457 and 435 ns. The
+  oscillation only began 350 to 400 ns after test mode was asserted, while the reference's 2 uA
+  start current charged its L 1 gates.
+- **Attempt 4:** the reference at L 0.5, twice its current into OTA2's bias, and 19 times OTA2's
+  diode joined in test mode, so 83% of OTA2's test-mode bias follows UT/R. Shunt of 5.5 kohm.
+  Margins of 1.59, 1.60 and 1.44 at ss, tt and ff (caps bench at codes 41, 67 and 112, with the
+  shunt removed in a scratch copy for the negative part: 492, 579 and 593 uS). The testmode
+  bench gives the figures in the table below.
+- **Side runs (caps bench, tt):** crossing gates at W 40 cut the w Ron Cd term but added 370 fF
+  to C1. The bridge dummy brought the change from 38.6% to 22.7% with those gates. A bootstrap
+  dummy (four fifths of OTA2's NMOS input with its channel on vn2 in filter mode and shorted in
+  test mode) brought the change to 3.9%, but C1 in filter mode rose to 1568 fF, more than the
+  MIM can give back against 1.17 pF. OTA2 at an eighth of its current spread the negative
+  conductance wider (248, 254 and 166 uS at tt, ss and ff).
+- **OTA2's phase:** with its outputs into AC ground at 50 MHz (tt, code 67, scratch copy) OTA2 is
+  435 uS at +0.7 deg in filter mode and 651 uS at -4.4 deg in test mode. The test-mode lag reads
+  at V1 as about 160 fF, 14% of C1. It is not compensated yet.
+- **Small-signal check:** an AC run in test mode (scratch, trimmed codes) puts the resonance at
+  42.2, 40.5 and 40.3 MHz at ss, tt and ff, where the filter itself crosses -90 deg at 55.7, 51.9
+  and 52.6 MHz. Against its own -90 deg the test mode sits at 0.757, 0.780 and 0.766, so most of
+  the spread of fosc/fc comes from the filter's shape at each trimmed code and from the rise of
+  fosc with amplitude (7%, 9% and 4% above the small-signal resonance).
+
+.. list-table:: Test mode after attempt 4, factor from make count-factor (testmode bench, schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - start_ns
+     - fosc/fc
+     - V1 (mV peak)
+     - error_pct
+     - C1 change (caps, code 64)
+   * - ss
+     - 41
+     - 329
+     - 0.902
+     - 104
+     - 2.28%
+     - 40.0%
+   * - tt
+     - 67
+     - 257
+     - 0.881
+     - 168
+     - 0.09%
+     - 36.7%
+   * - ff
+     - 112
+     - 269
+     - 0.841
+     - 135
+     - 3.66%
+     - 39.2%
+
+- **Status:** osc_start is met at every corner. count_error misses at ff, where fosc/fc stays
+  near 0.841 in all four attempts while tt reads 0.88. The change of C1 between modes is 37% to
+  40%, against 1%, and the amplitude at V1 is above a third of OTA1's 0.30 V range (100 mV) at tt
+  and ff. Equal capacitance with the bypass needs about 1.6 pF of C1 in both modes, with C2 and
+  the OTAs scaled to keep the cutoff and Q, which is outside the core's present budget.
 
 Cutoff off centre at the middle code
 ------------------------------------

@@ -38,15 +38,9 @@ def settled_level(t, x, periods=PERIODS):
     return np.trapezoid(x[inside], t[inside]) / (t[inside][-1] - t[inside][0])
 
 
-def start_time(t, x, t_on, periods=PERIODS):
-    """Time from t_on until |x - mean| first reaches half the settled envelope."""
+def settled_envelope(t, x, periods=PERIODS):
+    """Settled mean, and the peak of |x - mean| in each of the last whole periods."""
     t, x = time_record(t, x)
-    if not t[0] <= t_on < t[-1]:
-        raise MeasureError(f"t_on {t_on:g} s is outside the record")
-    after = t >= t_on
-    t, x = t[after], x[after]
-
-    # SETTLED ENVELOPE
     mean = settled_level(t, x, periods)
     last = _last_edges(rising_crossings(t, x, mean), periods)
     deviation = np.abs(x - mean)
@@ -56,6 +50,25 @@ def start_time(t, x, t_on, periods=PERIODS):
         if not np.any(window):
             raise MeasureError("a settled period holds no sample")
         envelope.append(np.max(deviation[window]))
+    return mean, np.array(envelope)
+
+
+def amplitude(t, x, periods=PERIODS):
+    """Settled peak amplitude about the mean, averaged over the last whole periods."""
+    return float(np.mean(settled_envelope(t, x, periods)[1]))
+
+
+def start_time(t, x, t_on, periods=PERIODS):
+    """Time from t_on until |x - mean| first reaches half the settled envelope."""
+    t, x = time_record(t, x)
+    if not t[0] <= t_on < t[-1]:
+        raise MeasureError(f"t_on {t_on:g} s is outside the record")
+    after = t >= t_on
+    t, x = t[after], x[after]
+
+    # SETTLED ENVELOPE
+    mean, envelope = settled_envelope(t, x, periods)
+    deviation = np.abs(x - mean)
     half = np.mean(envelope) / 2
     if not half > 0:
         raise MeasureError("settled amplitude is zero")

@@ -59,6 +59,26 @@ def test_too_few_edges_fail():
         oscillation.frequency(t, np.sin(2 * np.pi * FOSC * t), 0.0)
 
 
+# SETTLED AMPLITUDE
+def test_amplitude_of_settled_periods():
+    t = jittered_time(2e-6)
+    # The early half-size periods must not count
+    assert oscillation.amplitude(t, growing(t, 100e-9, 450e-9)) == pytest.approx(0.3, rel=0.01)
+
+
+def test_amplitude_about_an_offset_mean():
+    t = jittered_time(1e-6)
+    x = 0.7 + 0.05 * np.sin(2 * np.pi * FOSC * t) + 0.01 * np.sin(6 * np.pi * FOSC * t)
+    # The third harmonic flattens the peaks to 43.5 mV
+    assert oscillation.amplitude(t, x) == pytest.approx(0.0435, abs=1e-3)
+
+
+def test_amplitude_of_a_flat_node_fails():
+    t = jittered_time(1e-6)
+    with pytest.raises(MeasureError):
+        oscillation.amplitude(t, np.full_like(t, 0.7))
+
+
 # START TIME
 @pytest.mark.parametrize("t_on, t_half", [(100e-9, 450e-9), (300e-9, 500e-9)])
 def test_start_time(t_on, t_half):

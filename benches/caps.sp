@@ -1,0 +1,113 @@
+tafbiquad caps: capacitance at V1 and Vout in filter and test mode
+.include cells/tafbiquad.spice
+.include benches/board.spice
+.param code=64
+
+Vdd vdd 0 {vdd}
+Vfilter tenf 0 0
+Vtest tent 0 {vdd}
+XFilter v1pf v1nf vopf vonf tenf oscf vdd board
+XTest v1pt v1nt vopt vont tent osct vdd board
+
+* PROBES
+* One pair at a time gets an AC magnitude. Differential runs push +1 into p and -1 into n.
+Iv1pf 0 v1pf dc 0 ac 0
+Iv1nf 0 v1nf dc 0 ac 0
+Ivopf 0 vopf dc 0 ac 0
+Ivonf 0 vonf dc 0 ac 0
+Iv1pt 0 v1pt dc 0 ac 0
+Iv1nt 0 v1nt dc 0 ac 0
+Ivopt 0 vopt dc 0 ac 0
+Ivont 0 vont dc 0 ac 0
+
+.control
+set num_threads=1
+let w = 2*pi*50e6
+
+* DIFFERENTIAL, V1 DRIVEN
+alter iv1pf acmag = 1
+alter iv1nf acmag = -1
+alter iv1pt acmag = 1
+alter iv1nt acmag = -1
+ac lin 1 50meg 50meg
+let z11f = v(v1pf) - v(v1nf)
+let z21f = v(vopf) - v(vonf)
+let z11t = v(v1pt) - v(v1nt)
+let z21t = v(vopt) - v(vont)
+
+* DIFFERENTIAL, VOUT DRIVEN
+alter iv1pf acmag = 0
+alter iv1nf acmag = 0
+alter iv1pt acmag = 0
+alter iv1nt acmag = 0
+alter ivopf acmag = 1
+alter ivonf acmag = -1
+alter ivopt acmag = 1
+alter ivont acmag = -1
+ac lin 1 50meg 50meg
+let z12f = v(v1pf) - v(v1nf)
+let z22f = v(vopf) - v(vonf)
+let z12t = v(v1pt) - v(v1nt)
+let z22t = v(vopt) - v(vont)
+
+* COMMON MODE, VOUT DRIVEN
+alter ivonf acmag = 1
+alter ivont acmag = 1
+ac lin 1 50meg 50meg
+let y12f = (v(v1pf) + v(v1nf))/2
+let y22f = (v(vopf) + v(vonf))/2
+let y12t = (v(v1pt) + v(v1nt))/2
+let y22t = (v(vopt) + v(vont))/2
+
+* COMMON MODE, V1 DRIVEN
+alter ivopf acmag = 0
+alter ivonf acmag = 0
+alter ivopt acmag = 0
+alter ivont acmag = 0
+alter iv1pf acmag = 1
+alter iv1nf acmag = 1
+alter iv1pt acmag = 1
+alter iv1nt acmag = 1
+ac lin 1 50meg 50meg
+let y11f = (v(v1pf) + v(v1nf))/2
+let y21f = (v(vopf) + v(vonf))/2
+let y11t = (v(v1pt) + v(v1nt))/2
+let y21t = (v(vopt) + v(vont))/2
+
+* PER-SIDE CAPACITANCE
+* The two-port is inverted, so each node is read with the other one held at AC ground. A
+* differential volt puts half a volt on each side, hence the factor 2.
+let dm_det_f = ac1.z11f*ac2.z22f - ac2.z12f*ac1.z21f
+let dm_det_t = ac1.z11t*ac2.z22t - ac2.z12t*ac1.z21t
+let c1_dm_filter = 2e15*imag(ac2.z22f/dm_det_f)/w
+let c1_dm_test = 2e15*imag(ac2.z22t/dm_det_t)/w
+let c2_dm_filter = 2e15*imag(ac1.z11f/dm_det_f)/w
+let c2_dm_test = 2e15*imag(ac1.z11t/dm_det_t)/w
+let cm_det_f = y11f*ac3.y22f - ac3.y12f*y21f
+let cm_det_t = y11t*ac3.y22t - ac3.y12t*y21t
+let c1_cm_filter = 1e15*imag(ac3.y22f/cm_det_f)/w
+let c1_cm_test = 1e15*imag(ac3.y22t/cm_det_t)/w
+let c2_cm_filter = 1e15*imag(y11f/cm_det_f)/w
+let c2_cm_test = 1e15*imag(y11t/cm_det_t)/w
+let g1_dm_filter = 2e6*real(ac2.z22f/dm_det_f)
+let g1_dm_test = 2e6*real(ac2.z22t/dm_det_t)
+let c1_dm_change = 100*(c1_dm_test/c1_dm_filter - 1)
+let c2_dm_change = 100*(c2_dm_test/c2_dm_filter - 1)
+let c1_cm_change = 100*(c1_cm_test/c1_cm_filter - 1)
+let c2_cm_change = 100*(c2_cm_test/c2_cm_filter - 1)
+echo "c1_dm_filter_ff = $&c1_dm_filter"
+echo "c1_dm_test_ff = $&c1_dm_test"
+echo "c1_dm_change_pct = $&c1_dm_change"
+echo "c2_dm_filter_ff = $&c2_dm_filter"
+echo "c2_dm_test_ff = $&c2_dm_test"
+echo "c2_dm_change_pct = $&c2_dm_change"
+echo "c1_cm_filter_ff = $&c1_cm_filter"
+echo "c1_cm_test_ff = $&c1_cm_test"
+echo "c1_cm_change_pct = $&c1_cm_change"
+echo "c2_cm_filter_ff = $&c2_cm_filter"
+echo "c2_cm_test_ff = $&c2_cm_test"
+echo "c2_cm_change_pct = $&c2_cm_change"
+echo "g1_dm_filter_us = $&g1_dm_filter"
+echo "g1_dm_test_us = $&g1_dm_test"
+.endc
+.end
