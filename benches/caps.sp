@@ -54,10 +54,10 @@ let z22t = v(vopt) - v(vont)
 alter ivonf acmag = 1
 alter ivont acmag = 1
 ac lin 1 50meg 50meg
-let y12f = (v(v1pf) + v(v1nf))/2
-let y22f = (v(vopf) + v(vonf))/2
-let y12t = (v(v1pt) + v(v1nt))/2
-let y22t = (v(vopt) + v(vont))/2
+let zc12f = (v(v1pf) + v(v1nf))/2
+let zc22f = (v(vopf) + v(vonf))/2
+let zc12t = (v(v1pt) + v(v1nt))/2
+let zc22t = (v(vopt) + v(vont))/2
 
 * COMMON MODE, V1 DRIVEN
 alter ivopf acmag = 0
@@ -69,10 +69,10 @@ alter iv1nf acmag = 1
 alter iv1pt acmag = 1
 alter iv1nt acmag = 1
 ac lin 1 50meg 50meg
-let y11f = (v(v1pf) + v(v1nf))/2
-let y21f = (v(vopf) + v(vonf))/2
-let y11t = (v(v1pt) + v(v1nt))/2
-let y21t = (v(vopt) + v(vont))/2
+let zc11f = (v(v1pf) + v(v1nf))/2
+let zc21f = (v(vopf) + v(vonf))/2
+let zc11t = (v(v1pt) + v(v1nt))/2
+let zc21t = (v(vopt) + v(vont))/2
 
 * PER-SIDE CAPACITANCE
 * The two-port is inverted, so each node is read with the other one held at AC ground. A
@@ -83,12 +83,12 @@ let c1_dm_filter = 2e15*imag(ac2.z22f/dm_det_f)/w
 let c1_dm_test = 2e15*imag(ac2.z22t/dm_det_t)/w
 let c2_dm_filter = 2e15*imag(ac1.z11f/dm_det_f)/w
 let c2_dm_test = 2e15*imag(ac1.z11t/dm_det_t)/w
-let cm_det_f = y11f*ac3.y22f - ac3.y12f*y21f
-let cm_det_t = y11t*ac3.y22t - ac3.y12t*y21t
-let c1_cm_filter = 1e15*imag(ac3.y22f/cm_det_f)/w
-let c1_cm_test = 1e15*imag(ac3.y22t/cm_det_t)/w
-let c2_cm_filter = 1e15*imag(y11f/cm_det_f)/w
-let c2_cm_test = 1e15*imag(y11t/cm_det_t)/w
+let cm_det_f = zc11f*ac3.zc22f - ac3.zc12f*zc21f
+let cm_det_t = zc11t*ac3.zc22t - ac3.zc12t*zc21t
+let c1_cm_filter = 1e15*imag(ac3.zc22f/cm_det_f)/w
+let c1_cm_test = 1e15*imag(ac3.zc22t/cm_det_t)/w
+let c2_cm_filter = 1e15*imag(zc11f/cm_det_f)/w
+let c2_cm_test = 1e15*imag(zc11t/cm_det_t)/w
 let g1_dm_filter = 2e6*real(ac2.z22f/dm_det_f)
 let g1_dm_test = 2e6*real(ac2.z22t/dm_det_t)
 let c1_dm_change = 100*(c1_dm_test/c1_dm_filter - 1)

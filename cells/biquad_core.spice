@@ -17,7 +17,7 @@ XO2 v1p v1n o2p o2n vn2 cm2 vnref ibias2 vtune_n vtune_p vdd vss ten ota
 
 * TEST-MODE BIAS OF OTA2
 * In test mode 19 times OTA2's bias diode joins it, which leaves the diode 0.5 uA of the DAC's
-* 10 uA, and XMo adds twice the UT/R reference below (2.4 uA into the diode at tt). The plain pair's
+* 10 uA, and XMo adds twice the UT/R reference below (2.5 uA into the diode at tt). The plain pair's
 * Gm then follows 1/R like the poly shunt, not 1/UT, so the start margin holds over temperature and
 * the res corners. Tails of 12.6, 17.7 and 24.1 uA at ss, tt and ff (schematic op, code 64).
 XSq ibias2 ten qd vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17 ps=17
@@ -25,7 +25,7 @@ XMq qd ibias2 vss vss sky130_fd_pr__nfet_01v8 w=380 l=1 nf=76 ad=110 as=110 pd=8
 XMo ibias2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
 
 * UT/R reference
-* A 4:1 pair with 2.2 kohm under the wide side. ishunt, on only in test mode, feeds the diode side
+* A 4:1 pair with 2.3 kohm under the wide side. ishunt, on only in test mode, feeds the diode side
 * and starts it. In filter mode the mirror gates go to vdd and the diode to ground.
 * L 0.5 keeps the gate area small: at L 1 the 2 uA start current took 400 ns to charge it.
 XMr1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3

@@ -53,6 +53,9 @@ Test mode at the corners
   ff, and fosc of 0.78 of the cutoff at tt (testmode bench at each corner). The new caps bench
   put C1 36% higher in test mode than in filter mode on that circuit (1186 and 1608 fF per side
   at tt, code 64).
+- **Caps bench:** it drives each node pair with AC current in both modes, inverts the two-port
+  and reads Im(Y)/w at 50 MHz per side. In a scratch copy with 100 fF added per side at V1 and
+  50 fF at Vout, every C1 figure rose by 100.0 fF and every C2 figure by 50.0 fF (tt).
 - **Cause:** OTA2 at a quarter current keeps 0.58 of the full Gm and saturates at 15 uA, so the
   oscillation grows until OTA1 and OTA3 compress, and fosc then depends on the corner. At ss the
   lowest codes give the largest triode resistance, whose lead damps the start. C1 moves between
@@ -66,13 +69,13 @@ Test mode at the corners
 - **Attempt 2:** LVT crossing gates (W 8), a bridge dummy (unbiased copies of OTA2's inputs,
   drains crossed the other way), a poly shunt of 8.8 kohm (two res_high_po halves with a gate
   between them), and C1's MIM cut from 18.1 to 10.5 um to give back the 370 fF the gates and
-  the dummy add in filter mode. Start margins (negative over shunt conductance at V1) of 2.54,
-  2.13 and 1.50 at ss, tt and ff. The testmode bench started in 67, 75 and 231 ns with fosc/fc
-  of 0.910, 0.891 and 0.843 and 202, 247 and 114 mV peak differential at V1. The 1/UT of OTA2's
-  plain pair and the res corners move the margin the opposite way, so the amplitude, and with it
-  fosc/fc, followed the corner.
+  the dummy add in filter mode. Start margins (negative over shunt conductance at V1, caps bench,
+  code 64) of 2.54, 2.13 and 1.50 at ss, tt and ff. The testmode bench started in 67, 75 and 231 ns with fosc/fc
+  of 0.910, 0.891 and 0.843 and 202, 247 and 114 mV peak differential at V1. OTA2's plain-pair Gm
+  falls toward ff, which is hot, while the shunt's conductance rises there (res low), so the
+  margin, the amplitude and fosc/fc followed the corner.
 - **Attempt 3:** OTA2's test-mode tail fed two thirds from a UT/R reference (a 4:1 pair over a
-  res_high_po), so its Gm follows the shunt's 1/R, with the shunt at 5.3 kohm. fosc/fc read
+  res_high_po), so its Gm follows the shunt's 1/R, with the shunt at about 5.3 kohm. fosc/fc read
   0.905, 0.883 and 0.841 at 138, 189 and 139 mV, but the start took 503, 457 and 435 ns. The
   oscillation only began 350 to 400 ns after test mode was asserted, while the reference's 2 uA
   start current charged its L 1 gates.
@@ -81,6 +84,11 @@ Test mode at the corners
   Margins of 1.59, 1.60 and 1.44 at ss, tt and ff (caps bench at codes 41, 67 and 112, with the
   shunt removed in a scratch copy for the negative part: 492, 579 and 593 uS). The testmode
   bench gives the figures in the table below.
+- **Attempt 5 (not kept):** a constant 30 uA drawn from OTA2's bias node in test mode, with three
+  times the reference added, so the tail followed the corner more steeply (9.6, 16.3 and 25.2 uA
+  at ss, tt and ff) and the margins became 1.33, 1.60 and about 1.6. fosc/fc read 0.890, 0.882
+  and 0.843 with 41, 165 and 170 mV at V1, and the start at ss took 842 ns. fosc/fc at ff did not
+  follow its amplitude, so the circuit went back to attempt 4.
 - **Side runs (caps bench, tt):** crossing gates at W 40 cut the w Ron Cd term but added 370 fF
   to C1. The bridge dummy brought the change from 38.6% to 22.7% with those gates. A bootstrap
   dummy (four fifths of OTA2's NMOS input with its channel on vn2 in filter mode and shorted in
@@ -94,7 +102,7 @@ Test mode at the corners
   42.2, 40.5 and 40.3 MHz at ss, tt and ff, where the filter itself crosses -90 deg at 55.7, 51.9
   and 52.6 MHz. Against its own -90 deg the test mode sits at 0.757, 0.780 and 0.766, so most of
   the spread of fosc/fc comes from the filter's shape at each trimmed code and from the rise of
-  fosc with amplitude (7%, 9% and 4% above the small-signal resonance).
+  fosc once it oscillates (7%, 9% and 4% above the small-signal resonance).
 
 .. list-table:: Test mode after attempt 4, factor from make count-factor (testmode bench, schematic)
    :header-rows: 1
@@ -128,11 +136,16 @@ Test mode at the corners
      - 3.66%
      - 39.2%
 
+- **Effect on the common-mode loops:** the smaller MIM leaves V1 less common-mode capacitance
+  (682 against 925 fF per side at tt, caps bench), so the V1 loop crosses higher. Its margin fell
+  from 68.2 to 62.0 deg in filter mode and from 67.4 to 53.9 deg in test mode at tt, with 67.0 and
+  59.5 deg in test mode at ss and ff (cmloop bench), all above the 50 deg row.
 - **Status:** osc_start is met at every corner. count_error misses at ff, where fosc/fc stays
-  near 0.841 in all four attempts while tt reads 0.88. The change of C1 between modes is 37% to
-  40%, against 1%, and the amplitude at V1 is above a third of OTA1's 0.30 V range (100 mV) at tt
-  and ff. Equal capacitance with the bypass needs about 1.6 pF of C1 in both modes, with C2 and
-  the OTAs scaled to keep the cutoff and Q, which is outside the core's present budget.
+  between 0.841 and 0.843 in every attempt and at every amplitude from 114 to 170 mV, while tt
+  reads 0.874 to 0.891. The change of C1 between modes is 37% to 40%, against 1%. The amplitude
+  at V1 is above a third of OTA1's range (0.30 V in the design review, P1) at tt and ff. Equal
+  capacitance with the bypass needs about 1.6 pF of C1 in both modes, with C2 and the OTAs
+  scaled to keep the cutoff and Q, which is outside the core's present budget.
 
 Cutoff off centre at the middle code
 ------------------------------------
