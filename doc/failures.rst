@@ -140,8 +140,9 @@ Test mode at the corners
   (682 against 925 fF per side at tt, caps bench), so the V1 loop crosses higher. Its margin fell
   from 68.2 to 62.0 deg in filter mode and from 67.4 to 53.9 deg in test mode at tt, with 67.0 and
   59.5 deg in test mode at ss and ff (cmloop bench), all above the 50 deg row.
-- **Other rows after attempt 4 (schematic):** C1 now rises less at ss than the MIM did, so the
-  trim search at ss lands on code 41 instead of 7 (trim bench, cutoff 49.95 MHz), and the cutoff
+- **Other rows after attempt 4 (schematic):** with less MIM and more device capacitance, C1 in
+  filter mode at ss went from 0.91 to 1.03 of its tt value (caps bench, code 64), so the trim
+  search at ss lands on code 41 instead of 7 (trim bench, cutoff 49.95 MHz), and the cutoff
   at code 64 falls from 74.0 to 55.4 MHz at ss and from 50.5 to 49.3 MHz at tt. Because IM3
   worsens with the code, the im3 bench at ss reads -30.1 dBc at code 41 against -35.1 dBc at
   code 7 before, with -41.2 dBc at tt. powerup is 1.82, 1.42 and 1.17 us at ss, tt and ff
