@@ -1,7 +1,7 @@
 * BENCH BOARD
 .subckt board inp inn outp outn ten_src osc vdd
-XDut inp inn outp outn iref trim0 trim1 trim2 trim3 trim4 trim5 trim6 test_en osc vdd 0 tafbiquad
-XPins iref trim0 trim1 trim2 trim3 trim4 trim5 trim6 vdd pins
+XDut inp inn outp outn iref trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 test_en osc vdd 0 tafbiquad
+XPins iref trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 vdd pins
 Rten ten_src test_en 1k
 Rmix inp inn 100k
 Cnextp outp 0 200f
@@ -11,12 +11,12 @@ Cosc osc 0 5f
 
 * Same board with the common-mode links brought out, so the loop bench can break them
 .subckt board_open inp inn outp outn ten_src osc vn1 vn3 cm1 cm23 vdd
-XBias iref trim0 trim1 trim2 trim3 trim4 trim5 trim6 test_en ibias1 ibias2 ibias3 ishunt icomp
+XBias iref trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 test_en ibias1 ibias2 ibias3 ishunt icomp
 + vtune_n vtune_p vnref vdd 0 bias_dac
 XCore inp inn outp outn vn1 vn3 cm1 cm23 cm23 ibias1 ibias2 ibias3 ishunt vtune_n vtune_p vnref test_en
 + vdd 0 biquad_core
 XComp outp outn osc icomp test_en vdd 0 comparator
-XPins iref trim0 trim1 trim2 trim3 trim4 trim5 trim6 vdd pins
+XPins iref trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 vdd pins
 Cw_vn1 vn1 0 15f
 Cw_vn3 vn3 0 15f
 Cw_vtune_n vtune_n 0 20f
@@ -31,7 +31,7 @@ Cosc osc 0 5f
 
 * REFERENCE CURRENT AND TRIM PINS
 * The trim code is the global parameter code.
-.subckt pins iref trim0 trim1 trim2 trim3 trim4 trim5 trim6 vdd
+.subckt pins iref trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 vdd
 Iref vdd iref 10u
 Rref vdd iref 10meg
 Vtrim0 t0 0 {vdd*(floor(code/1)-2*floor(code/2))}
@@ -41,6 +41,7 @@ Vtrim3 t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 Vtrim4 t4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 Vtrim5 t5 0 {vdd*(floor(code/32)-2*floor(code/64))}
 Vtrim6 t6 0 {vdd*(floor(code/64)-2*floor(code/128))}
+Vtrim7 t7 0 {vdd*(floor(code/128)-2*floor(code/256))}
 Rtrim0 t0 trim0 10k
 Rtrim1 t1 trim1 10k
 Rtrim2 t2 trim2 10k
@@ -48,4 +49,5 @@ Rtrim3 t3 trim3 10k
 Rtrim4 t4 trim4 10k
 Rtrim5 t5 trim5 10k
 Rtrim6 t6 trim6 10k
+Rtrim7 t7 trim7 10k
 .ends pins

@@ -1,7 +1,7 @@
 tafbiquad cmloop: common-mode loop gain at each link, filter and test mode
 .include cells/tafbiquad.spice
 .include benches/board.spice
-.param code=64
+.param code=128
 .param mode=0
 
 Vdd vdd 0 {vdd}

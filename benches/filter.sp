@@ -1,7 +1,7 @@
 tafbiquad filter: passband and stopband tones through the trimmed filter
 .include cells/tafbiquad.spice
 .include benches/board.spice
-.param code=64
+.param code=128
 
 Vdd vdd 0 {vdd}
 Vten ten 0 0

@@ -1,7 +1,7 @@
 tafbiquad im3: two tones of 150 mV peak differential output each
 .include cells/tafbiquad.spice
 .include benches/board.spice
-.param code=64
+.param code=128
 .param amp=33u
 
 Vdd vdd 0 {vdd}

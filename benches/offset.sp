@@ -12,7 +12,7 @@ set num_threads=1
 op
 let vos_low = 1000*(v(outp) - v(outn))
 echo "vos_low_mv = $&vos_low"
-alterparam code = 127
+alterparam code = 255
 reset
 op
 let vos_high = 1000*(v(outp) - v(outn))

@@ -1,7 +1,7 @@
 tafbiquad power: supply power in filter mode
 .include cells/tafbiquad.spice
 .include benches/board.spice
-.param code=64
+.param code=128
 
 Vdd vdd 0 {vdd}
 Vten ten 0 0

@@ -1,7 +1,7 @@
 tafbiquad startup: supply ramp, and recovery from both latched common-mode states
 .include cells/tafbiquad.spice
 .include benches/board.spice
-.param code=64
+.param code=128
 .param mode=0
 .param force=0
 

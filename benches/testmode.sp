@@ -1,7 +1,7 @@
 tafbiquad testmode: oscillation started from noise, read by the counter
 .include cells/tafbiquad.spice
 .include benches/board.spice
-.param code=64
+.param code=128
 .param noise=10e-12
 
 Vdd vdd 0 {vdd}

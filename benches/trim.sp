@@ -13,7 +13,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 let c = 0
-while c < 128
+while c < 256
   alterparam code = $&c
   reset
   ac dec 50 1meg 300meg

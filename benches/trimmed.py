@@ -14,7 +14,7 @@ from measure import MeasureError, emit, run_cli, wrdata  # noqa: E402
 from measure import count_factor, counter, cutoff, oscillation, spectrum  # noqa: E402
 
 TARGET_HZ = 50e6
-CODES = 128
+CODES = 256
 FACTOR_FILE = ROOT / "benches" / "count_factor.txt"
 
 

@@ -1,7 +1,7 @@
 tafbiquad trimyield: trim search on one mismatch sample
 .include cells/tafbiquad.spice
 .include benches/board.spice
-.param code=64
+.param code=128
 
 Vdd vdd 0 {vdd}
 Vten ten 0 0
@@ -15,7 +15,7 @@ set num_threads=1
 * Smallest code whose cutoff reaches 50 MHz, cutoff rising with code. Shell variables carry the
 * search, because vectors stay behind in the plot of the analysis that made them.
 set low = 0
-set high = 127
+set high = 255
 while $high - $low > 1
   let code = floor(($low + $high)/2)
   set code = "$&code"
@@ -40,7 +40,7 @@ foreach offset -1 0 1
   let code = $high + $offset
   set code = "$&code"
   if $code >= 0
-    if $code <= 127
+    if $code <= 255
       alterparam code = $code
       reset
       ac dec 50 1meg 300meg

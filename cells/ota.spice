@@ -13,10 +13,10 @@ XMp2 outp inn sp2 sp2 sky130_fd_pr__pfet_01v8_lvt w=70 l=0.35 nf=14 ad=20.3 as=2
 * TRIODE DEGENERATION
 * Each half is about 4 kohm at mid code, T = gm Rs near 5. Bodies sit on the mid-nodes, which carry
 * no differential signal, so the halves stay symmetric and vn, vp read the common mode.
-XRn1 sn1 vtune_n vn vn sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.6 ps=6.6
-XRn2 sn2 vtune_n vn vn sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.6 ps=6.6
-XRp1 sp1 vtune_p vp vp sky130_fd_pr__pfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.6 ps=18.6
-XRp2 sp2 vtune_p vp vp sky130_fd_pr__pfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.6 ps=18.6
+XRn1 sn1 vtune_n vn vn sky130_fd_pr__nfet_01v8_lvt w=3.2 l=1 ad=0.93 as=0.93 pd=7 ps=7
+XRn2 sn2 vtune_n vn vn sky130_fd_pr__nfet_01v8_lvt w=3.2 l=1 ad=0.93 as=0.93 pd=7 ps=7
+XRp1 sp1 vtune_p vp vp sky130_fd_pr__pfet_01v8_lvt w=5.6 l=1 ad=1.62 as=1.62 pd=11.8 ps=11.8
+XRp2 sp2 vtune_p vp vp sky130_fd_pr__pfet_01v8_lvt w=5.6 l=1 ad=1.62 as=1.62 pd=11.8 ps=11.8
 
 * NMOS TAILS
 * 60 uA each from 10 uA at ibias, ratio 6 in 5 um fingers. W/L 120 keeps Vdsat near 60 mV at ss.

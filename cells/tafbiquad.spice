@@ -1,6 +1,6 @@
-.subckt tafbiquad inp inn outp outn iref trim0 trim1 trim2 trim3 trim4 trim5 trim6 test_en osc vdd vss
+.subckt tafbiquad inp inn outp outn iref trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 test_en osc vdd vss
 
-XBias iref trim0 trim1 trim2 trim3 trim4 trim5 trim6 test_en ibias1 ibias2 ibias3 ishunt icomp
+XBias iref trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 test_en ibias1 ibias2 ibias3 ishunt icomp
 + vtune_n vtune_p vnref vdd vss bias_dac
 
 * COMMON-MODE LINKS

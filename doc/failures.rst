@@ -65,6 +65,63 @@ Cutoff off centre at the middle code
 - **Fix:** MIMs of 18.1 um and 24.4 um square instead of 17 um and 23 um. The trim search at tt now
   lands on code 63 to 65.
 
+Trim span at the crossings
+--------------------------
+
+- **Seen:** the first circuit's cutoff ran from 32.2 MHz at code 0 to 61.7 MHz at code 127 at tt
+  (trim bench, tt), a span of 1.92. The design review's runs at the crossings of passives against
+  transistors (finding F1) gave 54.9 MHz at code 0 at ss, -40 C, 1.62 V with low passives and
+  44.3 MHz at code 127 at ff, 85 C, 1.98 V with high passives.
+- **Cause:** itune ran from 51 to 178 units, so Gm, which goes about as sqrt(itune), spanned
+  less than a factor of 2, while the corners and crossings alone need about 2.4.
+- **Attempt 1:** seven bits with a fixed group of 18 units and one long replica diode (1.4 by
+  12 um). At 1.8 uA the diode sat in weak inversion at tt and ff, the N triode read 24.7 kohm at
+  ff against 4.9 kohm at ss, and code 0 gave 24.9, 15.7 and 10.5 MHz at ss, tt and ff (scratch
+  runs of the whole circuit at codes 0, 1, 2, 64, 126 and 127).
+- **Attempt 2:** seven bits, fixed group 18, replica diodes as stacks at the triodes' length. The
+  P DAC ran out of headroom from code 64 on (vtune_p below 0.1 V at tt), the lowest step was
+  3.6% at ff, and code 0 at ss with low passives against code 127 at ff with high passives left a
+  ratio of 0.88 where the window needs 0.83 or less. A smaller fixed group widens the span only
+  by raising the lowest step, so seven bits cannot hold 3%.
+- **Attempt 3:** eight straight bits with a fixed group of 24 to 28 units. The span and steps fit,
+  but with Gm near sqrt(itune) the upper half of the codes moved the cutoff by only 1.2 to 1.3
+  at tt, so code 128 at tt sat at or above the top code at ff with high passives (ratio 1.01 to
+  1.03), and the centre row and the ff crossing could not both be met.
+- **Fix:** eight bits, a fixed group of 40 units, and hi groups that add twice the weight of bits
+  0 to 6 once trim7 is set, so each code adds one unit below code 128 and three above it. The
+  replica diodes are series stacks of L 1 um segments like the triodes, and the triodes are
+  3.6 by 1 um for both halves. The trim bench now lands on 50.03 MHz at code 38 at ss, 50.06 MHz
+  at code 119 at tt and 49.96 MHz at code 153 at ff, with the largest steps 1.47%, 1.55% and
+  2.01%. The crossings land on 49.99 MHz at code 17 (ss_low) and 50.00 MHz at code 198
+  (ff_high), with the largest steps 1.61% and 2.04% (crossings configuration, trim bench). Code
+  128 gives 51.3 MHz at tt. Twenty mismatch samples at ss all trim into the window, at codes 21
+  to 66 (trimyield bench).
+
+Cutoff mismatch
+---------------
+
+- **Seen:** 30 samples at ss, -40 C, 1.62 V at code 0 spread the first circuit's cutoff by 10.4%
+  (one sigma over the mean, fcmatch bench). The design review found the 500 trimyield samples
+  spread over about 10 codes.
+- **Cause:** we removed the mismatch of one group of devices at a time in scratch copies (the
+  kit's mult parameter scales only the mismatch term). The DAC reference at W/L 5 and L 1 in weak
+  inversion was worth about 6.6%, the common-mode amplifier 5.6%, the replica diodes (0.42 by
+  1 um and 3 by 1 um) 4.1% and the DAC units about 3%. The triode halves were worth almost nothing.
+- **Attempt 1:** DAC reference and mirrors at L 16, DAC units at L 8, replica diodes of 17 and
+  35 um2, vnref triode of 40 um2 in three segments. The spread fell to 6.6% at code 64 (30
+  samples, ss). With every other device held exact, the OTA input pairs and tails alone still
+  give 5.7%, the common-mode amplifier alone 5.6%, the core's switches, clamps and shunt 3.2% and
+  the whole bias DAC 2.4%. All of these act through the residual offset between each OTA's vn and
+  vnref (about 13 mV one sigma), which enters the triode overdrive directly. The common-mode loop
+  steers a quarter of the PMOS tail, so a current error dI in that loop moves vn by about
+  2 n UT dI/I of the steered current.
+- **Attempt 2:** the amplifier's NMOS mirror (XMda, XMdb, XMx) from 4 by 1 um to 8 by 2 um. The
+  spread fell only to 6.2%, and pm_v1 at tt fell from 70.3 to 58.6 deg (cmloop bench). Reverted.
+- **Status:** 7.4% at code 38, the code the trim search picks at ss (mismatch configuration,
+  fcmatch bench, 30 samples), against 1.5%. The row stays pending. The next lever is the
+  common-mode loop's accuracy (a larger steered share or a second gain stage), which sits outside
+  the tune path.
+
 Bias DAC
 --------
 

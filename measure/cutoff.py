@@ -6,8 +6,8 @@ import numpy as np
 from measure import MeasureError, emit, run_cli, run_dir, wrdata
 
 TARGET_HZ = 50e6
-MIDDLE_CODE = 64
-CODE_COUNT = 128
+MIDDLE_CODE = 128
+CODE_COUNT = 256
 HALF_POWER_DB = 10 * np.log10(2)
 
 

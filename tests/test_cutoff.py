@@ -68,7 +68,7 @@ def test_response_without_answer_fails(freq, mag):
 
 
 # TRIM SUMMARY
-def linear_trim(count=128):
+def linear_trim(count=cutoff.CODE_COUNT):
     return list(np.linspace(36e6, 68e6, count))
 
 
@@ -78,24 +78,28 @@ def test_summary_of_a_linear_trim():
     code = int(np.argmin(np.abs(np.array(fc) - 50e6)))
     assert summary["code"] == code
     assert summary["fc_mhz"] == pytest.approx(fc[code] / 1e6)
-    assert summary["fc_mid_mhz"] == pytest.approx(fc[64] / 1e6)
+    assert summary["fc_mid_mhz"] == pytest.approx(fc[cutoff.MIDDLE_CODE] / 1e6)
     assert summary["step_pct"] == pytest.approx((fc[1] - fc[0]) / fc[0] * 100)
 
 
-@pytest.mark.parametrize("code, value", [(0, 40e6), (127, 56e6), (0, 51e6), (127, 44e6)])
+LAST = cutoff.CODE_COUNT - 1
+HALF = cutoff.CODE_COUNT // 2
+
+
+@pytest.mark.parametrize("code, value", [(0, 40e6), (LAST, 56e6), (0, 51e6), (LAST, 44e6)])
 def test_largest_step_at_either_end_and_either_way(code, value):
-    fc = [45e6] * 64 + [47e6] * 64
+    fc = [45e6] * HALF + [47e6] * HALF
     fc[code] = value
-    neighbour = fc[1] if code == 0 else fc[126]
+    neighbour = fc[1] if code == 0 else fc[LAST - 1]
     expected = abs(value - neighbour) / min(value, neighbour) * 100
     assert expected > 5
     assert cutoff.trim_summary(fc)["step_pct"] == pytest.approx(expected)
 
 
-@pytest.mark.parametrize("code", [0, 127])
+@pytest.mark.parametrize("code", [0, LAST])
 def test_closest_code_at_either_end(code):
-    fc = [60e6] * 128
-    fc[127 - code] = 45e6
+    fc = [60e6] * cutoff.CODE_COUNT
+    fc[LAST - code] = 45e6
     fc[code] = 50.2e6
     summary = cutoff.trim_summary(fc)
     assert summary["code"] == code
@@ -106,9 +110,9 @@ def test_summary_rejects_gaps_and_bad_values():
     with pytest.raises(MeasureError):
         cutoff.trim_summary({0: 40e6, 1: 41e6, 3: 43e6})
     with pytest.raises(MeasureError):
-        cutoff.trim_summary(linear_trim(64))
+        cutoff.trim_summary(linear_trim(HALF))
     with pytest.raises(MeasureError):
-        cutoff.trim_summary([50e6, float("nan")] * 64)
+        cutoff.trim_summary([50e6, float("nan")] * HALF)
 
 
 # COMMAND LINE
@@ -132,8 +136,8 @@ def test_command_line(tmp_path, complex_output):
     code = int(np.argmin(np.abs(np.array(fc) - 50e6)))
     assert values["code"] == code
     assert values["fc_mhz"] == pytest.approx(fc[code] / 1e6, rel=2e-3)
-    assert values["fc_mid_mhz"] == pytest.approx(fc[64] / 1e6, rel=2e-3)
-    assert values["step_pct"] == pytest.approx(0.7, abs=0.2)
+    assert values["fc_mid_mhz"] == pytest.approx(fc[cutoff.MIDDLE_CODE] / 1e6, rel=2e-3)
+    assert values["step_pct"] == pytest.approx(32 / (cutoff.CODE_COUNT - 1) / 36 * 100, rel=0.3)
 
 
 def test_command_line_with_dir_and_pattern(tmp_path):
@@ -143,7 +147,7 @@ def test_command_line_with_dir_and_pattern(tmp_path):
         wrdata.write(tmp_path / f"core_{code:03d}.txt", ("frequency", freq), {"v": biquad(freq, value)})
     result = run_module(["--dir", str(tmp_path), "--pattern", "core_*.txt"], ROOT)
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout)["fc_mid_mhz"] == pytest.approx(fc[64] / 1e6, rel=2e-3)
+    assert figures(result.stdout)["fc_mid_mhz"] == pytest.approx(fc[cutoff.MIDDLE_CODE] / 1e6, rel=2e-3)
 
 
 def test_command_line_missing_code_fails(tmp_path):

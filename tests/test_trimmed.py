@@ -30,10 +30,10 @@ def linear(low_mhz, high_mhz):
 
 
 @pytest.mark.parametrize("low, high, expected", [
-    (30, 80, 51),     # 50 MHz at code 50.8
-    (45, 58, 49),     # 50 MHz at code 48.8
+    (30, 80, 102),    # 50 MHz at code 102.0
+    (45, 58, 98),     # 50 MHz at code 98.1
     (52, 90, 0),      # every code above target
-    (20, 49, 127),    # every code below target
+    (20, 49, 255),    # every code below target
 ])
 def test_search_finds_the_nearest_code(low, high, expected):
     table = linear(low, high)
@@ -42,17 +42,17 @@ def test_search_finds_the_nearest_code(low, high, expected):
     best = int(np.argmin(np.abs(np.array(table) - 50e6)))
     assert best == expected
     assert code == expected
-    assert len(set(trim.asked)) <= 12
+    assert len(set(trim.asked)) <= 13
 
 
 def test_neighbour_check_catches_a_step_that_is_not_monotonic():
     table = linear(30, 80)
-    # A DNL step: code 51 reads high and code 52 reads just above 50 MHz
-    table[50] = 49.0e6
-    table[51] = 50.9e6
-    table[52] = 50.1e6
+    # A DNL step: code 102 reads high and code 103 reads just above 50 MHz
+    table[101] = 49.0e6
+    table[102] = 50.9e6
+    table[103] = 50.1e6
     code = FakeTrim(table).search()
-    assert code == 52
+    assert code == 103
 
 
 def write_margins(folder, values):
