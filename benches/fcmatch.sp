@@ -1,8 +1,8 @@
 tafbiquad fcmatch: cutoff at one fixed trim code
 .include cells/tafbiquad.spice
 .include benches/board.spice
-* Code 38 is where the trim search lands at ss (trim bench, ss)
-.param code=38
+* Code 36 is where the trim search lands at ss (trim bench, ss)
+.param code=36
 
 Vdd vdd 0 {vdd}
 Vten ten 0 0

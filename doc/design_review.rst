@@ -113,6 +113,34 @@ Findings
        mode with the start margin kept at 1.4.
      - testmode bench (count_error, fosc_mhz printed).
      - open, listed in signoff/pending.
+   * - F1
+     - Found on the first circuit. Its span of 1.92 missed the crossings of passives against
+       transistors: 54.9 MHz at code 0 at ss, -40 C, 1.62 V with low passives, and 44.3 MHz at
+       code 127 at ff, 85 C, 1.98 V with high passives.
+     - high
+     - Eight trim bits, a fixed group of 40 units, and one unit a code below code 128 and three
+       above it, so the span is about 3 at every corner with steps under 2.1%.
+     - trim bench in signoff/tafbiquad.toml and in signoff/crossings.toml (ss_low, ff_high).
+     - met on the schematic: 50.16, 50.02 and 49.97 MHz at codes 36, 108 and 149 at ss, tt and
+       ff, 49.81 MHz at code 16 at ss_low and 50.06 MHz at code 193 at ff_high; span 3.04 at tt;
+       52.85 MHz at code 128 at tt. At ff_high the top code gives 56.2 MHz, which leaves room for
+       about one sigma of today's cutoff mismatch (F2), not three.
+   * - F2
+     - Found on the first circuit. The cutoff at a fixed code spread by 10.4% (one sigma over
+       the mean, 30 samples at ss, code 0).
+     - high
+     - DAC reference and units in strong inversion, replica diodes of 17 and 35 um2 at the
+       triodes' length, a larger vnref triode, triode overdrive of about 0.2 V at code 0 at ss.
+     - fcmatch bench in signoff/mismatch.toml (30 samples at ss); trimyield.
+     - open: 7.0% at code 36 at ss against 1.5%. The residual offset between each OTA's vn and
+       vnref in the common-mode loops dominates (doc/failures.rst, Cutoff mismatch).
+   * - P5
+     - Span and step do not fit seven bits with Gm near sqrt(itune).
+     - medium
+     - As F1. Seven bits gave a lowest step of 3.6% at ff before the span was met (scratch runs
+       of the whole circuit).
+     - trim bench (trim_step) at every corner and crossing.
+     - met: largest step 1.86% (ff_high), 1.82% at ff.
 
 Headroom windows
 ----------------

@@ -89,13 +89,26 @@ Trim span at the crossings
   1.03), and the centre row and the ff crossing could not both be met.
 - **Fix:** eight bits, a fixed group of 40 units, and hi groups that add twice the weight of bits
   0 to 6 once trim7 is set, so each code adds one unit below code 128 and three above it. The
-  replica diodes are series stacks of L 1 um segments like the triodes, and the triodes are
-  3.6 by 1 um for both halves. The trim bench now lands on 50.03 MHz at code 38 at ss, 50.06 MHz
-  at code 119 at tt and 49.96 MHz at code 153 at ff, with the largest steps 1.47%, 1.55% and
-  2.01%. The crossings land on 49.99 MHz at code 17 (ss_low) and 50.00 MHz at code 198
-  (ff_high), with the largest steps 1.61% and 2.04% (crossings configuration, trim bench). Code
-  128 gives 51.3 MHz at tt. Twenty mismatch samples at ss all trim into the window, at codes 21
-  to 66 (trimyield bench).
+  replica diodes are series stacks of L 1 um segments like the triodes. The trim bench lands on
+  50.16 MHz at code 36 at ss, 50.02 MHz at code 108 at tt and 49.97 MHz at code 149 at ff, with
+  the largest steps 1.61%, 1.49% and 1.82%, and the span from code 0 to 255 is 3.18, 3.04 and
+  3.54. The crossings land on 49.81 MHz at code 16 (ss_low, code 0 at 40.5 MHz) and
+  50.06 MHz at code 193 (ff_high, code 255 at 56.2 MHz), with the largest steps 1.68% and 1.86%
+  (crossings configuration, trim bench). Code 128 gives 52.85 MHz at tt. At ss and tt the N DAC
+  runs out of headroom in the top 15 codes, where the cutoff falls by up to 0.05% from one code to
+  the next.
+
+IM3 at ff after the trim change
+-------------------------------
+
+- **Seen:** with both triode halves at 3.6 by 1 um, IM3 was -38.9 dBc at ff (code 153) and
+  -33.0 dBc at ss (code 38), against -51.8 and -35.1 dBc on the first circuit (im3 bench).
+- **Cause:** at ff the P tune voltage runs out of headroom at high codes, so the N halves carried
+  most of the degeneration at only 2.2 kohm, against 3.0 kohm on the first circuit at its ff code.
+- **Fix:** N halves 3.2 um and P halves 5.6 um wide. IM3 is now -45.2 dBc at ff (code 149) and
+  -36.7 dBc at ss (code 36). At ss OTA3's NMOS tail keeps 3.0 mV at the two-tone peak (7.8 mV on
+  the first circuit), and at ff the PMOS inputs of OTA1 and OTA3 sit 93 and 60 mV into triode (91
+  and 52 mV before), so both headroom windows stay open as they were (im3 bench).
 
 Cutoff mismatch
 ---------------
@@ -117,7 +130,7 @@ Cutoff mismatch
   2 n UT dI/I of the steered current.
 - **Attempt 2:** the amplifier's NMOS mirror (XMda, XMdb, XMx) from 4 by 1 um to 8 by 2 um. The
   spread fell only to 6.2%, and pm_v1 at tt fell from 70.3 to 58.6 deg (cmloop bench). Reverted.
-- **Status:** 7.4% at code 38, the code the trim search picks at ss (mismatch configuration,
+- **Status:** 7.0% at code 36, the code the trim search picks at ss (mismatch configuration,
   fcmatch bench, 30 samples), against 1.5%. The row stays pending. The next lever is the
   common-mode loop's accuracy (a larger steered share or a second gain stage), which sits outside
   the tune path.
