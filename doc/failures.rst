@@ -205,6 +205,76 @@ Cutoff off centre at the middle code
 - **Fix:** MIMs of 18.1 um and 24.4 um square instead of 17 um and 23 um. The trim search at tt now
   lands on code 63 to 65.
 
+Trim span at the crossings
+--------------------------
+
+- **Seen:** the first circuit's cutoff ran from 32.2 MHz at code 0 to 61.7 MHz at code 127 at tt
+  (trim bench, tt), a span of 1.92. The design review's runs at the crossings of passives against
+  transistors (finding F1) gave 54.9 MHz at code 0 at ss, -40 C, 1.62 V with low passives and
+  44.3 MHz at code 127 at ff, 85 C, 1.98 V with high passives.
+- **Cause:** itune ran from 51 to 178 units, so Gm, which goes about as sqrt(itune), spanned
+  less than a factor of 2, while the corners and crossings alone need about 2.4.
+- **Attempt 1:** seven bits with a fixed group of 18 units and one long replica diode (1.4 by
+  12 um). At 1.8 uA the diode sat in weak inversion at tt and ff, the N triode read 24.7 kohm at
+  ff against 4.9 kohm at ss, and code 0 gave 24.9, 15.7 and 10.5 MHz at ss, tt and ff (scratch
+  runs of the whole circuit at codes 0, 1, 2, 64, 126 and 127).
+- **Attempt 2:** seven bits, fixed group 18, replica diodes as stacks at the triodes' length. The
+  P DAC ran out of headroom from code 64 on (vtune_p below 0.1 V at tt), the lowest step was
+  3.6% at ff, and code 0 at ss with low passives against code 127 at ff with high passives left a
+  ratio of 0.88 where the window needs 0.83 or less. A smaller fixed group widens the span only
+  by raising the lowest step, so seven bits cannot hold 3%.
+- **Attempt 3:** eight straight bits with a fixed group of 24 to 28 units. The span and steps fit,
+  but with Gm near sqrt(itune) the upper half of the codes moved the cutoff by only 1.2 to 1.3
+  at tt, so code 128 at tt sat at or above the top code at ff with high passives (ratio 1.01 to
+  1.03), and the centre row and the ff crossing could not both be met.
+- **Fix:** eight bits, a fixed group of 40 units, and hi groups that add twice the weight of bits
+  0 to 6 once trim7 is set, so each code adds one unit below code 128 and three above it. The
+  replica diodes are series stacks of L 1 um segments like the triodes. The trim bench lands on
+  50.16 MHz at code 36 at ss, 50.02 MHz at code 108 at tt and 49.97 MHz at code 149 at ff, with
+  the largest steps 1.61%, 1.49% and 1.82%, and the span from code 0 to 255 is 3.18, 3.04 and
+  3.54. The crossings land on 49.81 MHz at code 16 (ss_low, code 0 at 40.5 MHz) and
+  50.06 MHz at code 193 (ff_high, code 255 at 56.2 MHz), with the largest steps 1.68% and 1.86%
+  (crossings configuration, trim bench). Code 128 gives 52.85 MHz at tt. At ss and tt the N DAC
+  runs out of headroom in the top 15 codes, where the cutoff falls by up to 0.05% from one code to
+  the next.
+
+IM3 at ff after the trim change
+-------------------------------
+
+- **Seen:** with both triode halves at 3.6 by 1 um, IM3 was -38.9 dBc at ff (code 153) and
+  -33.0 dBc at ss (code 38), against -51.8 and -35.1 dBc on the first circuit (im3 bench).
+- **Cause:** at ff the P tune voltage runs out of headroom at high codes, so the N halves carried
+  most of the degeneration at only 2.2 kohm, against 3.0 kohm on the first circuit at its ff code.
+- **Fix:** N halves 3.2 um and P halves 5.6 um wide. IM3 is now -45.2 dBc at ff (code 149) and
+  -36.7 dBc at ss (code 36). At ss OTA3's NMOS tail keeps 3.0 mV at the two-tone peak (7.8 mV on
+  the first circuit), and at ff the PMOS inputs of OTA1 and OTA3 sit 93 and 60 mV into triode (91
+  and 52 mV before), so both headroom windows stay open as they were (im3 bench).
+
+Cutoff mismatch
+---------------
+
+- **Seen:** 30 samples at ss, -40 C, 1.62 V at code 0 spread the first circuit's cutoff by 10.4%
+  (one sigma over the mean, fcmatch bench). The design review found the 500 trimyield samples
+  spread over about 10 codes.
+- **Cause:** we removed the mismatch of one group of devices at a time in scratch copies (the
+  kit's mult parameter scales only the mismatch term). The DAC reference at W/L 5 and L 1 in weak
+  inversion was worth about 6.6%, the common-mode amplifier 5.6%, the replica diodes (0.42 by
+  1 um and 3 by 1 um) 4.1% and the DAC units about 3%. The triode halves were worth almost nothing.
+- **Attempt 1:** DAC reference and mirrors at L 16, DAC units at L 8, replica diodes of 17 and
+  35 um2, vnref triode of 40 um2 in three segments. The spread fell to 6.6% at code 64 (30
+  samples, ss). With every other device held exact, the OTA input pairs and tails alone still
+  give 5.7%, the common-mode amplifier alone 5.6%, the core's switches, clamps and shunt 3.2% and
+  the whole bias DAC 2.4%. All of these act through the residual offset between each OTA's vn and
+  vnref (about 13 mV one sigma), which enters the triode overdrive directly. The common-mode loop
+  steers a quarter of the PMOS tail, so a current error dI in that loop moves vn by about
+  2 n UT dI/I of the steered current.
+- **Attempt 2:** the amplifier's NMOS mirror (XMda, XMdb, XMx) from 4 by 1 um to 8 by 2 um. The
+  spread fell only to 6.2%, and pm_v1 at tt fell from 70.3 to 58.6 deg (cmloop bench). Reverted.
+- **Status:** 7.0% at code 36, the code the trim search picks at ss (mismatch configuration,
+  fcmatch bench, 30 samples), against 1.5%. The row stays pending. The next lever is the
+  common-mode loop's accuracy (a larger steered share or a second gain stage), which sits outside
+  the tune path.
+
 Bias DAC
 --------
 
