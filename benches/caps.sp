@@ -91,6 +91,8 @@ let c2_cm_filter = 1e15*imag(zc11f/cm_det_f)/w
 let c2_cm_test = 1e15*imag(zc11t/cm_det_t)/w
 let g1_dm_filter = 2e6*real(ac2.z22f/dm_det_f)
 let g1_dm_test = 2e6*real(ac2.z22t/dm_det_t)
+let g2_dm_filter = 2e6*real(ac1.z11f/dm_det_f)
+let g2_dm_test = 2e6*real(ac1.z11t/dm_det_t)
 let c1_dm_change = 100*(c1_dm_test/c1_dm_filter - 1)
 let c2_dm_change = 100*(c2_dm_test/c2_dm_filter - 1)
 let c1_cm_change = 100*(c1_cm_test/c1_cm_filter - 1)
@@ -109,5 +111,7 @@ echo "c2_cm_test_ff = $&c2_cm_test"
 echo "c2_cm_change_pct = $&c2_cm_change"
 echo "g1_dm_filter_us = $&g1_dm_filter"
 echo "g1_dm_test_us = $&g1_dm_test"
+echo "g2_dm_filter_us = $&g2_dm_filter"
+echo "g2_dm_test_us = $&g2_dm_test"
 .endc
 .end

@@ -58,7 +58,7 @@ Findings
        Gm2'/1.6, start margin budget of 1.4.
      - testmode bench (osc_start, count_error) at every corner; caps bench for the negative and
        shunt conductance at V1.
-     - met for osc_start: 329, 257 and 269 ns at ss, tt and ff. Margins of 1.59, 1.60
+     - met for osc_start: 499, 299 and 328 ns at ss, tt and ff. Margins of 1.59, 1.60
        and 1.44 at V1 with Vout held, without the lead's damping, which is not yet measured.
    * - R6
      - A triode shunt cannot be biased at ss.
@@ -72,7 +72,7 @@ Findings
      - Factor from the unquantised frequency at tt, from comparator edge times, with a committed
        generator (``make count-factor``).
      - count_error at every corner.
-     - open: 6.1% at ff (R10).
+     - open: 4.18% at ff (R10).
    * - R8
      - A dead oscillation leaves a stale count.
      - medium
@@ -112,12 +112,14 @@ Findings
        then grows until OTA1 and OTA3 compress (about 0.15 V per side at V1, their linear range),
        so fosc is 0.78 of fc at tt and 0.83 at ff, not 0.98.
      - high
-     - OTA2's degeneration bypassed in test mode, a linear poly shunt, a bridge dummy and LVT
-       crossing gates (Test mode at the corners in the failures document).
+     - OTA2's degeneration bypassed in test mode, a linear poly shunt, a bridge dummy, LVT
+       crossing gates and a gate-capacitance copy at V1 that is on in filter mode only (Test mode
+       at the corners in the failures document).
      - testmode bench (count_error, fosc_ratio and v1_amp_mv printed); caps bench (C1 and C2 in
-       both modes).
-     - open: fosc/fc of 0.902, 0.881 and 0.841 at ss, tt and ff, count error 3.66% at
-       ff. C1 is 37% to 40% higher in test mode, and V1 swings 168 mV at tt.
+       both modes, loss at V1 and Vout).
+     - open: fosc/fc of 0.871, 0.867 and 0.833 at ss, tt and ff, count error 4.18% at ff. C1
+       moves by -0.4% to +2.2% between modes and C2 by under 1% (code 64), and V1 swings 163 mV
+       at tt.
 
 Headroom windows
 ----------------

@@ -178,6 +178,70 @@ Test mode at the corners
      - 3.66%
      - 39.2%
 
+- **Attempt 6:** a gate-capacitance copy at V1 (NMOS LVT, W 120, L 0.5 a side) whose channel and
+  body go to ground in filter mode and to its own gate in test mode, so it gives in filter mode what
+  OTA2's unbootstrapped gates and its lag add in test mode. C1's fixed part rose to about 1.5 pF,
+  so C1's MIM could not give it back. C1 settled near 1.69 pF at tt and C2's MIM went from 24.4 to
+  22.8 um, which keeps code 64 at 51.5 MHz at tt (trim bench) with a peak of 0.4 dB. Caps bench
+  figures are in the second table. fosc/fc became 0.871, 0.867 and 0.833 at ss, tt and ff, so ss
+  now sits 0.5% above tt, but ff stays 3.9% below it and count_error reads 4.18% there (testmode
+  bench). The C1 change is no longer the cause at ff: at the trimmed code it is -0.6%, and the loss
+  at Vout (33 uS at ff, against about 410 uS of w0 C2) moves fosc by 0.3%.
+- **Side runs for attempt 6 (caps bench, tt unless named):** the copy with its body on ground left
+  207 fF at V1 in test mode, from its depletion and junctions, against none with the body on the
+  channel. The copy gives 417 to 422 fF in filter mode at ss and tt, while what test mode adds
+  without it is 492 fF at ss and 444 fF at tt and ff, so the residue follows OTA2 and not the copy.
+  With C1's MIM at 2 um the common-mode capacitance at V1 in test mode fell to 600 fF and the V1
+  loop's margin to 43.5 deg at tt (cmloop bench). At 10.5 um it read 49.5 deg at ss, at 12 um
+  52.7, 55.0 and 60.5 deg at ss, tt and ff.
+- **Other rows after attempt 6 (schematic):** the trim bench at tt lands on code 58 at 50.10 MHz,
+  with 51.46 MHz at code 64 and a largest step of 1.25%. The filter bench at ss gives 20.7 dB of
+  rejection at code 28. The caps bench on the circuit before attempt 6 read -813 fF and -69 uS at
+  V1 in test mode at ss, an operating point that attempt 6 does not show (1769 fF, -202 uS).
+- **Where fosc/fc still moves:** the small-signal test-mode resonance (Im Z at V1 crossing zero,
+  AC in test mode at the trimmed codes) is 41.2, 40.8 and 40.7 MHz at ss, tt and ff. The
+  oscillation then rises 5.7%, 6.5% and 2.3% above it. OTA2's lag reads as about 160 fF at V1 with
+  its small-signal Gm, but only in proportion to its Gm averaged over the cycle once it limits, so
+  C1 falls as the oscillation grows and by less where the start margin is smaller (1.44 at ff). The
+  copy equalizes C1 at small signal only. The remaining fix is a test-mode OTA2 without lag, which
+  is not done yet.
+
+.. list-table:: Test mode after attempt 6, factor from make count-factor (testmode and caps benches, schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - start_ns
+     - fosc/fc
+     - V1 (mV peak)
+     - error_pct
+     - C1 change, code 64 / trimmed
+     - C2 change, code 64
+   * - ss
+     - 28
+     - 499
+     - 0.871
+     - 131
+     - 0.38%
+     - +2.2% / +0.2%
+     - 0.4%
+   * - tt
+     - 58
+     - 299
+     - 0.867
+     - 163
+     - 0.11%
+     - -0.4% / -1.0%
+     - 0.8%
+   * - ff
+     - 99
+     - 328
+     - 0.833
+     - 129
+     - 4.18%
+     - +0.2% / -0.6%
+     - 1.0%
+
 - **Effect on the common-mode loops:** the smaller MIM leaves V1 less common-mode capacitance
   (682 against 925 fF per side at tt, caps bench), so the V1 loop crosses higher. Its margin fell
   from 68.2 to 62.0 deg in filter mode and from 67.4 to 53.9 deg in test mode at tt, with 67.0 and
@@ -189,12 +253,11 @@ Test mode at the corners
   worsens with the code, the im3 bench at ss reads -30.1 dBc at code 41 against -35.1 dBc at
   code 7 before, with -41.2 dBc at tt. powerup is 1.82, 1.42 and 1.17 us at ss, tt and ff
   (startup bench), power 0.949 mW at tt and noise 8.53 pA/rtHz at ff.
-- **Status:** osc_start is met at every corner. count_error misses at ff, where fosc/fc stays
-  between 0.841 and 0.843 in every attempt and at every amplitude from 114 to 170 mV, while tt
-  reads 0.874 to 0.891. The change of C1 between modes is 37% to 40%, against 1%. The amplitude
-  at V1 is above a third of OTA1's range (0.30 V in the design review, P1) at tt and ff. Equal
-  capacitance with the bypass needs about 1.6 pF of C1 in both modes, with C2 and the OTAs
-  scaled to keep the cutoff and Q, which is outside the core's present budget.
+- **Status:** osc_start is met at every corner. count_error misses at ff by 4.18% after attempt 6
+  (3.66% after attempt 4). C1 now moves by -0.4% to +2.2% between modes at code 64 and C2 by under
+  1%, against the plan's 1%. The spread of fosc/fc over the corners fell from 6.9% to 4.4%, but
+  ff still lies 3.9% under tt, from the way OTA2's lag fades as the oscillation limits. The
+  amplitude at V1 is above a third of OTA1's range (0.30 V in the design review, P1) at tt.
 
 Cutoff off centre at the middle code
 ------------------------------------
