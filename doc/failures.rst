@@ -193,7 +193,8 @@ Test mode at the corners
   without it is 492 fF at ss and 444 fF at tt and ff, so the residue follows OTA2 and not the copy.
   With C1's MIM at 2 um the common-mode capacitance at V1 in test mode fell to 600 fF and the V1
   loop's margin to 43.5 deg at tt (cmloop bench). At 10.5 um it read 49.5 deg at ss, at 12 um
-  52.7, 55.0 and 60.5 deg at ss, tt and ff.
+  52.7, 55.0 and 60.5 deg at ss, tt and ff. The straight crossing gates at W 16 (not kept) added
+  16 fF to C1 in filter mode and 32 fF in test mode at tt, so their Ron is not what lags OTA2.
 - **Other rows after attempt 6 (schematic):** the trim bench at tt lands on code 58 at 50.10 MHz,
   with 51.46 MHz at code 64 and a largest step of 1.25%. The filter bench at ss gives 20.7 dB of
   rejection at code 28. The caps bench on the circuit before attempt 6 read -813 fF and -69 uS at
