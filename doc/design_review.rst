@@ -26,7 +26,8 @@ Findings
      - Headroom window 1 shown with the signal on; tails near 3 UT, source-tied bodies, vnref as
        the headroom knob.
      - im3 bench, margins printed per OTA and device group; im3 row at ss.
-     - open: OTA3's NMOS tail keeps 7.8 mV at ss and IM3 is -35.1 dBc there (window 1 below).
+     - open: IM3 is -32.4 dBc at ss (code 38) with OTA3's NMOS tail at 46.6 mV. Tails of 75 uA
+       give -36.7 dBc but cost the test-mode margin at V1 (IM3 and the OTA current, below).
    * - R2
      - Output common mode equals input common mode, so an input device's Vds equals its VGS,
        which at ff, 85 C falls below Vdsat plus the swing.
@@ -151,6 +152,20 @@ prints the smallest Vds - Vdsat of each group of devices over the analysis windo
      - 83 / 86 / 7.8
      - 143 / 164 / 103
      - -35.1
+   * - ss, -40 C, 1.62 V, 75 uA tails (not kept), code 32
+     - 1 / 2 / 3
+     - 355 / 513 / 384
+     - 370 / 526 / 381
+     - 87 / 86 / 23
+     - 153 / 158 / 65
+     - -36.7
+   * - ff, 85 C, 1.98 V, 75 uA tails (not kept), code 98
+     - 1 / 2 / 3
+     - 211 / 371 / 247
+     - -85 / 72 / -45
+     - 250 / 249 / 167
+     - 795 / 792 / 724
+     - -52.6
    * - ff, 85 C, 1.98 V
      - 1 / 2 / 3
      - 202 / 356 / 243
@@ -181,3 +196,178 @@ What the runs show and what was changed after them:
 - Window 2 fails at the PMOS inputs of OTA1 and OTA3 at both supplies, so the input device's own
   VSG at ff, 85 C sets it and not the supply. Fixing it means trading PMOS input width for VSG,
   which costs window 1 at ss. Both windows stay open, and im3 stands in signoff/pending for ss.
+
+IM3 and the OTA current
+-----------------------
+
+The im3 row is missed at ss. After the test-mode change the trim search there lands on code 38,
+and the im3 bench reads -32.4 dBc with OTA3's NMOS tail keeping 46.6 mV. To find the dominant
+term, each suspect was made ideal in a scratch copy of the whole circuit at ss, with the code held,
+OTA3 alone modified unless the table says otherwise, and the tones set for 150 mV each from the
+gain at 10.5 MHz. The first set ran while the high clamps were in the circuit, the second after the
+recovery circuit replaced them.
+
+.. list-table:: Suspects made ideal, scratch runs at ss (IM3 in dBc)
+   :header-rows: 1
+
+   * - Suspect made ideal
+     - Run
+     - Before
+     - After
+   * - Triodes as linear resistors of their operating-point value (2.60 and 10.3 kohm a half)
+     - code 7, high clamps
+     - -36.25
+     - -36.79
+   * - NMOS and PMOS tails as ideal sources at the same current
+     - code 7, high clamps
+     - -36.25
+     - -39.92
+   * - NMOS tail alone
+     - code 7, high clamps
+     - -36.25
+     - -40.01
+   * - PMOS tails alone
+     - code 7, high clamps
+     - -36.25
+     - -36.20
+   * - Tails ideal at twice the current
+     - code 7, high clamps
+     - -36.25
+     - -41.80
+   * - Triodes as linear resistors
+     - code 6, recovery circuit
+     - -35.87
+     - -36.68
+   * - NMOS and PMOS tails as ideal sources at the same current
+     - code 6, recovery circuit
+     - -35.87
+     - -36.84
+   * - NMOS tail alone
+     - code 6, recovery circuit
+     - -35.87
+     - -37.15
+   * - PMOS tails alone
+     - code 6, recovery circuit
+     - -35.87
+     - -35.75
+   * - Tails ideal at twice the current
+     - code 6, recovery circuit
+     - -35.87
+     - -43.24
+   * - Real tails at 90 uA per side in all three OTAs
+     - code 6, recovery circuit
+     - -35.87
+     - -40.25
+
+What the runs show:
+
+- The triode is not the dominant term, and neither is the PMOS tail. Once the NMOS tail had more
+  than 8 mV of margin, making every tail ideal at the same current gained only 1 dB.
+- Twice the current gains 7.4 dB. At ss the NMOS half carries most of the Gm (2.60 against
+  10.3 kohm a half), so at the two-tone peak it delivers nearly its whole tail current and its
+  input device comes close to cutting off. The current per side is the lever.
+- Tail noise reaches the nodes as current, so the noise row caps that current. The noise bench at
+  ff grows close to sqrt(I) with the current, which says the tails dominate it.
+
+The OTA current was then swept with all three OTAs identical and every tail, steered device and
+fixed PMOS device scaled in width at the same length, so the tails keep their Vdsat and the
+quarter steering. The common-mode amplifier was left as it was.
+
+.. list-table:: OTA current per side (im3 bench at ss, noise bench at ff, schematic)
+   :header-rows: 1
+
+   * - Current
+     - Code at ss
+     - IM3 at ss (dBc)
+     - OTA3 NMOS tail margin (mV)
+     - OTA3 PMOS tails margin (mV)
+     - Noise at ff (pA/rtHz)
+   * - 60 uA
+     - 38
+     - -32.4
+     - 46.6
+     - 73.1
+     - 8.53
+   * - 75 uA
+     - 32
+     - -36.7
+     - 23.3
+     - 65.1
+     - 9.67
+   * - 80 uA
+     - 31
+     - -39.0
+     - 26.8
+     - 50.0
+     - 10.06
+   * - 90 uA
+     - 30
+     - -41.4
+     - 18.9
+     - 43.9
+     - 10.73
+   * - 75 uA, 15 uA steered
+     - 32
+     - -37.8
+     - 32.0
+     - 53.5
+     - not run
+   * - 90 uA, PMOS tails at L 2
+     - not run
+     - not run
+     - not run
+     - not run
+     - 10.61
+
+Only 75 uA keeps the noise row, and there the other rows read as follows (schematic, each bench
+at the corner named):
+
+.. list-table:: Whole circuit with 75 uA tails against the present 60 uA
+   :header-rows: 1
+
+   * - Row
+     - Bench and corner
+     - 60 uA
+     - 75 uA
+   * - im3
+     - im3, ss / tt / ff
+     - -32.4 / -41.1 / -51.8
+     - -36.7 / -45.9 / -52.6
+   * - noise
+     - noise, ss / tt / ff
+     - 6.77 / not run / 8.53
+     - 7.65 / 8.77 / 9.67
+   * - power
+     - power, tt
+     - 0.949 mW
+     - 1.111 mW
+   * - centre
+     - trim, tt
+     - 49.3 MHz
+     - 51.2 MHz (code 59)
+   * - powerup
+     - startup, ss
+     - 1.82 us
+     - 1.82 us
+   * - pm_v1 and pm_v1_test
+     - cmloop, tt
+     - 61.1 and 52.6 deg
+     - 53.9 and 38.2 deg
+   * - osc_start
+     - testmode, ss / tt / ff
+     - 432 ns at ss
+     - 430 / 251 / 234 ns
+   * - fosc/fc
+     - testmode, ss / tt / ff
+     - 0.898 / 0.881 / 0.841
+     - 0.956 / 0.942 / 0.882
+
+The larger tails cost the test-mode loop at V1 12 deg of phase at tt. Keeping the steered devices at
+15 uA (fixed PMOS at W 240) held its unity gain at 17.5 MHz but left 43.6 deg, and returning OTA2's
+test-mode bias to its old current as well gave 43.7 deg. With the tails' junction areas held at
+their 60 uA values it was 44.0 deg, so neither the steering, OTA2's test-mode bias nor the tails'
+junctions explain the loss, and the cause is not yet known. The test-mode frequency also moves,
+because OTA1 and OTA3 now compress later and V1 swings 220 mV at tt instead of 168 mV. Taken against
+a factor fixed again at tt, these ratios would put the count about 1.5% high at ss and 6.4% low at
+ff. The circuit therefore stays at 60 uA until the loop at V1 in test mode has margin for the larger
+tails, and im3 stays pending.

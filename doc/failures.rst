@@ -196,6 +196,39 @@ Test mode at the corners
   capacitance with the bypass needs about 1.6 pF of C1 in both modes, with C2 and the OTAs
   scaled to keep the cutoff and Q, which is outside the core's present budget.
 
+IM3 at ss
+---------
+
+- **Seen:** -32.4 dBc at ss against -40 dBc (im3 bench, ss, code 38), with -41.1 dBc at tt.
+  The test-mode change had moved the trim code at ss from 6 to 38, and IM3 worsens with the code.
+- **Cause:** the input pairs' own current swing. At ss the NMOS half carries most of OTA3's Gm and
+  delivers nearly its whole 60 uA tail at the two-tone peak. Ideal tails at the same current
+  gain 1 dB, linear triodes 0.8 dB, and ideal tails at twice the current 7.4 dB (scratch runs at
+  ss, code 6, listed under IM3 and the OTA current in the design review).
+- **Attempt 1:** every tail, fixed PMOS device and steered device of all three OTAs at 90 uA per
+  side (NMOS tail W 180, PMOS fixed W 270, steered W 45, lengths kept). IM3 was -41.4 dBc at ss
+  (code 30, OTA3's NMOS tail margin 18.9 mV), but noise rose to 10.73 pA/rtHz at ff (noise
+  bench, code 93). The same at 90 uA with the fixed PMOS tails, their diode and the amplifier's
+  tail at L 2, to raise the PMOS Vdsat, only brought the noise to 10.61 pA/rtHz at ff.
+- **Attempt 2:** 80 uA per side. IM3 -39.0 dBc at ss (code 31), noise 10.06 pA/rtHz at ff.
+- **Attempt 3:** 75 uA per side (NMOS tail W 150, PMOS fixed W 225, steered W 37.5). Noise holds
+  (7.65, 8.77 and 9.67 pA/rtHz at ss, tt and ff) and IM3 reads -36.7, -45.9 and -52.6 dBc at
+  ss, tt and ff. Power is 1.11 mW at tt, the centre 51.2 MHz and powerup 1.82 us at ss. The
+  cmloop bench at tt, however, gave 38.2 deg at V1 in test mode against 52.6 deg at 60 uA, and
+  the test-mode frequency rose to 0.956, 0.942 and 0.882 of the cutoff at ss, tt and ff. With
+  the steered devices kept at 15 uA (fixed PMOS at W 240) IM3 at ss was -37.8 dBc and the margin
+  43.6 deg. Adding OTA2's test-mode bias at its old current gave 43.7 deg, and holding the
+  tails' junction areas at their 60 uA values gave 44.0 deg (cmloop, tt, scratch copies). Not
+  kept.
+- **Not tried here:** more overdrive on the triodes at the cold end, which is the other lever named
+  in the budget. The triode sizes and the bias DAC set the trim span as well, and were not
+  changed with this entry. The PMOS input pair was left alone, because the PMOS half carries
+  little of the Gm at ss and a wider pair costs headroom window 2 at ff, where it already fails.
+- **Status:** the circuit stays at 60 uA, and im3 stays in signoff/pending with -32.4 dBc at ss.
+  Raising the current needs margin in the test-mode loop at V1 first, and then a new count
+  factor. Above about 78 uA the noise row fails at ff, because the NMOS tails and the inputs set
+  the noise and OTA3's NMOS tail has no Vdsat to give at ss.
+
 Cutoff off centre at the middle code
 ------------------------------------
 
