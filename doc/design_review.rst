@@ -319,8 +319,8 @@ quarter steering. The common-mode amplifier was left as it was.
      - not run
      - 10.61
 
-Of the raised currents only 75 uA keeps the noise row. There the other rows read as follows (schematic, each bench
-at the corner named):
+Of the raised currents only 75 uA keeps the noise row. There the other rows read as follows
+(schematic, each bench at the corner named):
 
 .. list-table:: Whole circuit with 75 uA tails against the present 60 uA
    :header-rows: 1
