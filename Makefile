@@ -46,24 +46,19 @@ clean:
 # Each block's shortest bench once at the crossings that the ranges allow, outside CI. Slow and
 # cold is the locked ss corner and fast and hot at low supply is ff at 1.62 V. The passives
 # crossings are the corners of signoff/crossings.toml, which judges only the trim bench in CI, so
-# the other benches are added to a copy of it under build/. Results go to
+# the other benches are added to a copy of it under build/. The two configurations run side by
+# side, each corner after the other, because a run empties its bench's folder. Results go to
 # build/crossings/summary.txt and are recorded in doc/crossings.rst.
 CROSSING_BENCHES := trim gain im3 startup testmode
-CROSSING_RUNS := signoff/tafbiquad.toml:ss signoff/tafbiquad.toml:ff:vdd=1.62 \
-	build/crossings/sweep.toml:ss_low build/crossings/sweep.toml:ff_high
 
 crossings: build
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	$(PYTHON) benches/sweep_config.py signoff/crossings.toml signoff/tafbiquad.toml \
 		$(filter-out trim,$(CROSSING_BENCHES)) >build/crossings/sweep.toml
-	@set -e; for run in $(CROSSING_RUNS); do \
-	  config=$${run%%:*}; rest=$${run#*:}; corner=$${rest%%:*}; at=""; \
-	  case $$rest in *:*) at="--at $${rest#*:}";; esac; \
-	  for bench in $(CROSSING_BENCHES); do \
-	    log=build/crossings/$$bench.$$corner$${at:+.low}.log; \
-	    echo "== $$config $$bench $$corner $$at"; \
-	    signoff sim $$config $$bench --corner $$corner $$at >$$log 2>&1 || echo "$$bench $$corner: run failed"; \
-	    grep -E "^$$bench |^row |run failed" $$log || echo "$$bench $$corner: no figures"; \
-	  done; \
-	done | tee build/crossings/summary.txt
+	benches/crossings.sh signoff/tafbiquad.toml "ss ff:vdd=1.62" "$(CROSSING_BENCHES)" \
+		>build/crossings/locked.txt & \
+	benches/crossings.sh build/crossings/sweep.toml "ss_low ff_high" "$(CROSSING_BENCHES)" \
+		>build/crossings/passives.txt & \
+	wait
+	cat build/crossings/locked.txt build/crossings/passives.txt | tee build/crossings/summary.txt

@@ -12,8 +12,11 @@ XBoard inp inn outp outn ten osc vdd board
 set num_threads=1
 
 * BINARY SEARCH
-* Smallest code whose cutoff reaches 50 MHz, cutoff rising with code. Shell variables carry the
-* search, because vectors stay behind in the plot of the analysis that made them.
+* Smallest code whose cutoff reaches 50 MHz, cutoff rising with code. The response falls through
+* its half-power level once, so the cutoff reaches 50 MHz exactly when the gain at 50 MHz is still
+* at or above that level, and each step needs the response at 1 and 50 MHz only (ngspice's lin
+* sweep of two points returns one, so three are asked for). Shell variables carry the search,
+* because vectors stay behind in the plot of the analysis that made them.
 set low = 0
 set high = 255
 while $high - $low > 1
@@ -21,11 +24,10 @@ while $high - $low > 1
   set code = "$&code"
   alterparam code = $code
   reset
-  ac dec 50 1meg 300meg
+  ac lin 3 1meg 50meg
   let vm = abs(v(outp) - v(outn))
-  let level = vm[0]/sqrt(2)
-  meas ac fc when vm=$&level fall=1
-  if fc < 50e6
+  let margin = vm[2] - vm[0]/sqrt(2)
+  if margin < 0
     set low = $code
   else
     set high = $code
