@@ -1,8 +1,8 @@
 tafbiquad fcmatch: cutoff at one fixed trim code
 .include cells/tafbiquad.spice
 .include benches/board.spice
-* Code 36 is where the trim search lands at ss (trim bench, ss)
-.param code=36
+* Code 63 is where the trim search lands at ss (im3 bench, ss, after the test-mode capacitance copy)
+.param code=63
 
 Vdd vdd 0 {vdd}
 Vten ten 0 0

@@ -149,6 +149,95 @@ Findings
        of the whole circuit).
      - trim bench (trim_step) at every corner and crossing.
      - met: largest step 1.86% (ff_high), 1.82% at ff.
+   * - F3
+     - Found on the first circuit. 2.6% of mismatch samples at ss, -40 C power up with V1 high,
+       Vout low and OTA3's vn at 0 V. The clamps needed about 0.6 V between V1 and Vout, and at
+       nominal ss the high clamps held the core out of the latch only by conducting 0.8 uA in
+       operation.
+     - critical
+     - A detector on vn1 - vn3 in both signs, filtered at about 660 kHz, ties V1 to Vout while the
+       sense nodes stay parted. The high clamps are removed, the cross clamps stay for the hard
+       latch where both vn sit at 0 V.
+     - latch bench, row latch_free in signoff/mismatch.toml (250 samples at ss, which include
+       samples 59, 125, 181 and 201); startup bench (powerup row).
+     - met on the schematic: the first circuit latched in 5 of 250 samples in filter mode and 52
+       in test mode in the latch bench; the new core keeps every split under 106 mV (latch bench,
+       ss, 250 samples, after the test-mode merge).
+   * - F4
+     - Found on the first circuit. fosc/fc 0.78 at tt and 0.83 at ff, no start at ss. Most of it is
+       small-signal: OTA2's phase at 50 MHz and the bridged overlaps move C1 between modes.
+     - high
+     - OTA2's degeneration bypassed in test mode with a UT/R bias, a poly shunt, a bridge dummy,
+       LVT crossing gates, and a copy of OTA2's gate capacitance at V1 that is on in filter mode
+       only, so C1 is the same in both modes.
+     - caps bench (C1 and C2 in both modes, printed at each corner); testmode bench (osc_start,
+       count_error, fosc_ratio, v1_amp_mv).
+     - osc_start met at every corner. C1 moves by -1.0% to +0.2% at the trimmed codes and C2 by
+       under 1% (caps bench, 7-bit trim). count_error stays open at ff, where fosc/fc falls
+       below its tt value by about 4% (signoff/pending).
+   * - F5
+     - Found on the first circuit. IM3 falls with the code, -48.3 dBc at code 7 to -37.4 at code
+       112 at tt, and is 6.6 dB worse at ss.
+     - high
+     - Suspects made ideal one at a time on OTA3 at ss (section IM3 and the OTA current): the
+       triodes gave under 1 dB, the tails 1 to 3.8 dB, twice the current 7.4 dB. The current
+       that keeps the noise row (75 uA) costs the test-mode loop at V1 its margin, so the OTA stays
+       at 60 uA. The cold-end triode overdrive went to about 0.2 V at code 0 (F2).
+     - im3 bench at every corner; im3 at the highest trimmed code of the crossings (make
+       crossings, doc/crossings.rst).
+     - open: -33.5 dBc at ss, code 63 (im3 bench, merged circuit); met at tt and ff.
+   * - F6
+     - Found on the first circuit. The PMOS inputs of OTA1 and OTA3 sit 91 and 52 mV into triode
+       at the two-tone peak at ff.
+     - medium
+     - The gain bench measures Vout/V1 at 10 kHz, which is OTA1's Gm over all the conductance at
+       Vout, in both modes. It read 21.7, 27.6 and 21.1 dB at ss, tt and ff on the first circuit,
+       where the high clamps loaded each node with 16 uS at ss, and 31.1, 27.7 and 21.1 dB once
+       they were removed. The PMOS inputs (L 0.35) set most of the output conductance. Three
+       attempts: PMOS inputs at L 0.5 and at L 0.7 raised ff to 27.1 and 30.2 dB but collapsed the
+       stack at ss (1.5 and 0.3 dB), and NMOS inputs at L 1 gained under 3 dB (scratch runs of the
+       whole circuit with all three OTAs changed).
+     - gain bench at every corner (filter_db, test_db); im3 margins at ff.
+     - open: neither window 2 nor 40 dB of gain holds at ff. Listed in signoff/pending.
+   * - F7
+     - Found on the first circuit. The trim, offset and trimyield benches reached some operating
+       points only by ngspice's transient fallback.
+     - medium
+     - With the latch gone the latch bench never falls back. The offset bench still does for one
+       of ten operating points (sample 5, code 0, 5 samples at ss); raising itl1, gminsteps and
+       srcsteps did not help.
+     - signoff notes in the CI run.
+     - open, listed in signoff/pending.
+   * - P1
+     - The amplitude rule and the start margin cannot both hold with a degenerated quarter-current
+       OTA2.
+     - critical
+     - OTA2's triodes bypassed in test mode, a linear poly shunt near Gm2'/1.6.
+     - testmode bench (v1_amp_mv) at every corner.
+     - open: start margins of 1.44 to 1.60 at V1 without the lead's damping, but V1 swings 163 mV
+       at tt against a third of OTA1's range (about 100 mV).
+   * - P2
+     - OTA2's overlaps bridge V1 in test mode and the series switches add a Ron term.
+     - high
+     - Bridge dummy crossed the other way, LVT switches, the gate-capacitance copy of F4.
+     - caps bench at ss, tt and ff.
+     - met for C1 within about 1% at the trimmed codes (caps bench, 7-bit trim); the Ron term was
+       not measured apart from the rest.
+   * - P3
+     - The sense nodes rectify the signal, so a detector on one vn fires with it.
+     - high
+     - Detector on vn1 - vn3 filtered below 1 MHz (F3).
+     - latch bench; startup bench; im3 margins.
+     - met: vn1 - vn3 reads 9 mV in test mode at tt and 31 to 32 mV with two tones at ss, against
+       thresholds of +192 and -209 mV at ss (scratch runs of the detector and the whole circuit).
+   * - P4
+     - More OTA current breaks the noise row.
+     - high
+     - Current swept with noise, IM3, power and the loop margins counted (section IM3 and the OTA
+       current).
+     - noise and im3 rows at every corner.
+     - noise 9.67, 10.06 and 10.73 pA/rtHz at ff for 75, 80 and 90 uA per side; the OTA stays at
+       60 uA (8.3 pA/rtHz at ff, noise bench, merged circuit).
 
 Headroom windows
 ----------------
