@@ -239,6 +239,51 @@ Findings
      - noise 9.67, 10.06 and 10.73 pA/rtHz at ff for 75, 80 and 90 uA per side; the OTA stays at
        60 uA (8.3 pA/rtHz at ff, noise bench, merged circuit).
 
+Review of the changed circuit
+-----------------------------
+
+The recovery detector, the test-mode changes and the eight-bit DAC were reviewed by one reviewer
+with no part in them, who read the specification, the plan and the changed netlists and worked
+cases by hand from the netlists and the kit's model files, with no simulation. Three faults were
+reported.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 22 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - D1
+     - The unit gates put about 75 pF on the DAC reference pdac, charged by 2.5 uA, so the tune DAC
+       comes up 7 to 12 us after the supply ramp, after the startup and latch benches have judged
+       the circuit. A code write moves enough units onto pdac to stop the DAC for microseconds.
+     - critical
+     - A start-up pull-down on pdac released by a copy of ndac's diode, and the reference at 20 uA
+       (doc/failures.rst, Bias DAC reference slow after power-up).
+     - startup bench (powerup row), latch bench (latch_free row); scratch ramps to 20 us at ss,
+       tt and ff reading vnref and vtune_n.
+     - fixed for power-up: vnref was at 20 mV at 6 us at ss and now settles by 2 us, powerup
+       0.88 us at ss. Settling after a code write is not yet simulated.
+   * - D2
+     - At ff, 85 C, 1.62 V with high passives the N DAC may run out of room near the code that
+       corner needs (hand estimate of the onset, codes 165 to 190).
+     - high
+     - A range bit on the triode width if the run shows it.
+     - trim bench at the new corner ff_high_lv of signoff/crossings.toml.
+     - met at nominal: the trim bench at ff_high_lv lands on code 203 at 50.0 MHz with a largest
+       step of 1.36%, so the DAC still steps there, with 52 codes left for mismatch.
+   * - D3
+     - The test-mode start margin of 1.44 at ff was measured with Vout held. Counting the loss at
+       Vout, the lead's damping at its budget and the low-res corner gives 1.13 to 1.32 by hand.
+     - medium
+     - More test-mode Gm from OTA2 with a slow level loop on the shunt.
+     - an AC run in test mode at the trimmed code with Vout live, at ss, tt and ff.
+     - open: not yet run. osc_start is met at ss, tt and ff (testmode bench).
+
 Headroom windows
 ----------------
 

@@ -372,6 +372,28 @@ Cutoff mismatch
   common-mode loop's accuracy (a larger steered share or a second gain stage), which sits outside
   the tune path.
 
+Bias DAC reference slow after power-up
+--------------------------------------
+
+- **Seen:** a 1 us supply ramp of the whole circuit at ss, code 63, left vnref at 20 mV until
+  6 us, 57 mV at 10 us and 190 mV only at 20 us, with vtune_n near 0.5 V (scratch transient of
+  the whole circuit). The startup bench records 6 us and the latch bench judges 3.8 to 4 us, so
+  both judged a circuit whose tune DAC was still off. The fault was found by the independent
+  review of the changed circuit (D1 in the design review) and then reproduced here.
+- **Cause:** the DAC units (W 1, L 8) put about 75 pF of gate on pdac and a similar load on ndac,
+  and the 2.5 uA reference charged pdac from VSG = 0 and then settled with the diode's small gm.
+- **Attempt 1:** a pull-down on pdac (XMkick) held on until a copy of XMnn can sink the 0.5 uA of
+  a load from pbias. The DAC came up at once but overshot: vnref reached 0.66 V at ss and
+  1.0 V at ff at 1.5 us and was still 0.2 to 0.35 V at 6 us, because pdac then settled with the
+  same time constant of 75 pF over the gm of a 2.5 uA diode (scratch transients at ss, tt, ff).
+- **Fix:** the same start-up, with the reference at 20 uA (XMnd, XMpd, XMpn and XMnn eight times
+  larger, units unchanged). vnref settles within 4 mV of its final value by 2 us after the start
+  of the ramp at ss and tt and within 14 mV at ff, and V1 within 9 mV (scratch transients). The
+  startup bench at ss reads 0.88 us, the latch bench is met on 12 samples at ss, and power at tt
+  is 1.14 mW (signoff sim, schematic).
+- **Not run:** the settling after a change of trim code, which moves about 250 to 380 units onto
+  pdac at codes 127 to 128 and 191 to 192.
+
 Bias DAC
 --------
 
