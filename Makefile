@@ -23,8 +23,19 @@ test: build unit readout signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, because the small ones use few cores, and their logs print
+# in order once all have finished.
 signoff: build
-	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
+	@mkdir -p build/logs; status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config >build/logs/$$name.log 2>&1; echo $$? >build/logs/$$name.status ) & \
+	done; wait; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status)" = 0 ] || status=1; \
+	done; exit $$status
 
 # WHOLE CIRCUIT AT TYPICAL
 typical: build
