@@ -8,8 +8,14 @@ Vten ten 0 0
 Iin inn inp dc 0 ac 1
 XBoard inp inn outp outn ten osc vdd board
 
+* The supply as a vector of the control block, for the trim levels. The code is set on the
+* trim pins' sources with alter, because a reset parses the netlist again for every step.
+.csparam supply={vdd}
+
 .control
 set num_threads=1
+* Only the outputs are kept, because every analysis stays in memory as its own plot.
+save v(outp) v(outn)
 
 * BINARY SEARCH
 * Smallest code whose cutoff reaches 50 MHz, cutoff rising with code. The response falls through
@@ -22,8 +28,16 @@ set high = 255
 while $high - $low > 1
   let code = floor(($low + $high)/2)
   set code = "$&code"
-  alterparam code = $code
-  reset
+  let c = $code
+  let k = 0
+  let weight = 1
+  while k < 8
+    let bit = supply*(floor(c/weight) - 2*floor(c/(2*weight)))
+    set kk = "$&k"
+    alter @v.xboard.xpins.vtrim{$kk}[dc] = bit
+    let k = k + 1
+    let weight = 2*weight
+  end
   ac lin 3 1meg 50meg
   let vm = abs(v(outp) - v(outn))
   let margin = vm[2] - vm[0]/sqrt(2)
@@ -43,8 +57,16 @@ foreach offset -1 0 1
   set code = "$&code"
   if $code >= 0
     if $code <= 255
-      alterparam code = $code
-      reset
+      let c = $code
+      let k = 0
+      let weight = 1
+      while k < 8
+        let bit = supply*(floor(c/weight) - 2*floor(c/(2*weight)))
+        set kk = "$&k"
+        alter @v.xboard.xpins.vtrim{$kk}[dc] = bit
+        let k = k + 1
+        let weight = 2*weight
+      end
       ac dec 50 1meg 300meg
       let vm = abs(v(outp) - v(outn))
       let level = vm[0]/sqrt(2)
