@@ -14,7 +14,7 @@ for run in $2; do
     log=build/crossings/$bench.$tag.log
     echo "== $config $bench $tag"
     if ! signoff sim "$config" "$bench" --corner "$corner" "${at[@]}" >"$log" 2>&1; then
-      echo "$bench $tag: run failed, see $log"
+      echo "$bench $tag: signoff sim exited non-zero (a row missed or a run failed), see $log"
     fi
     grep -E "^$bench |^row " "$log" || echo "$bench $tag: no figures, see $log"
   done

@@ -419,6 +419,30 @@ Comparator
   its tail sat at 5 mV with a 0.62 V input common mode. The pair now uses L 0.5 like the OTA
   inputs, and its tail keeps 0.18 to 0.22 V over corners.
 
+Trim bench out of memory
+------------------------
+
+- **Seen:** with 256 codes the trim bench's ngspice grew to 3.7 GB, and six trim runs side by side
+  (three corners of each configuration) ran the machine out of memory, so the kernel ended one run.
+- **Cause:** every alterparam and reset parses the netlist again and the old copies are kept, and
+  the eight-bit DAC doubled both the netlist and the number of codes.
+- **Fix:** the trim and trim-yield benches set the code on the trim pins' sources with alter and
+  keep only the output vectors. The trim run at tt stays at 0.42 GB and takes 4 minutes, with the
+  same trimmed code within one (trim bench, tt).
+
+Slow operating points at ss after the DAC start-up
+--------------------------------------------------
+
+- **Seen:** after the start-up kick went into the bias DAC, the trim bench at ss and ss_low took
+  about 20 minutes against 4 at tt, and a trim-yield sample about 40 s of CPU. Most operating
+  points at ss fail dynamic gmin stepping and reach a solution only by true gmin or source stepping.
+- **Cause:** six AC runs of the trim bench at ss_low took 23 s of analysis with the kick, 9 s
+  with XMkick removed and 14 s with a nodeset on pdac, ndac, kick, vnref and the common-mode
+  nodes (scratch runs of the CI's own deck). The kick's loop gives Newton a second branch to search
+  from a zero guess.
+- **Status:** not fixed. CI no longer ends within 30 minutes on 8 cores. A kick that is off at DC,
+  or nodesets in the trim and trim-yield benches, are the next steps.
+
 Measurement code
 ----------------
 

@@ -60,13 +60,18 @@ Every build, every sign-off configuration and the unit tests, as CI runs them:
 
     make test
 
+Each block's shortest bench at the crossings of the specification's ranges, outside CI (about
+35 minutes on 8 cores), with the figures in build/crossings/summary.txt:
+
+    make crossings
+
 ## Blocks
 
 | file | contents |
 |---|---|
 | cells/ota.spice | LVT current-reuse pair, split tails, split N and P triode degeneration, common-mode amplifier |
-| cells/biquad_core.spice | three OTAs, four MIM capacitors, test-mode switches, shunt, cross clamps and a sense-node recovery detector |
-| cells/bias_dac.spice | reference mirrors, 8-bit tune DAC, replica for vtune_n, vtune_p and vnref (typed out by cells/bias_dac.py) |
+| cells/biquad_core.spice | three OTAs, four MIM capacitors, test-mode switches, OTA2's test-mode bias, poly shunt, bridge dummy, gate-capacitance copy, cross clamps and a sense-node recovery detector |
+| cells/bias_dac.spice | reference mirrors with a start-up, 8-bit tune DAC, replica for vtune_n, vtune_p and vnref (typed out by cells/bias_dac.py) |
 | cells/comparator.spice | NMOS pair with mirror load and output gates, off and clamped in filter mode |
 | cells/tafbiquad.spice | top netlist with the crossed common-mode links |
 | rtl/osc_counter.sv | 40-cycle gate, osc-domain counter, clear, acknowledge and time-out |
@@ -85,8 +90,11 @@ Every build, every sign-off configuration and the unit tests, as CI runs them:
 
 ## Sign-off
 
-The project needs the `signoff` tool, which judges each configuration in signoff/ against the
-specification's locked rows. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+The project needs the `signoff` tool, which judges each configuration in signoff/: the
+specification's locked rows in signoff/tafbiquad.toml, and rows of our own in
+signoff/crossings.toml (the trim bench where passives and transistors pull apart) and
+signoff/mismatch.toml (start-up latch and cutoff spread on mismatch samples at ss). Its last line is the verdict, and only SIGNOFF PASS is signed
+off.
 SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints. Rows
 that are not met or not built yet stand there with their figure and reason.
 
@@ -94,5 +102,7 @@ CI is `.ci/run`. It installs what it uses, then calls `make test`.
 
 ## Documents
 
-- doc/design_review.rst: the review findings, the headroom windows and their runs.
+- doc/design_review.rst: the review findings, the headroom windows, IM3 against the OTA current,
+  and their runs.
 - doc/failures.rst: design failures met, with cause and fix.
+- doc/crossings.rst: each block's shortest bench at the crossings.
