@@ -2,7 +2,8 @@ Crossings
 =========
 
 Each block's shortest bench was run once at the crossings that the specification's ranges allow,
-outside CI, with ``make crossings`` on the schematic of commit 23cec86. Slow and cold is the locked
+outside CI, with ``make crossings`` on the schematic of commit 23cec86, whose circuit is the one signed off
+here. Slow and cold is the locked
 ss corner (ss, 1.62 V, -40 C, high passives). Fast and hot at low supply is ff at 85 C with its low
 passives and the supply at 1.62 V. The two passives crossings are ss at 1.62 V, -40 C with low
 passives (ss_low) and ff at 1.98 V, 85 C with high passives (ff_high). The benches stand for the
@@ -20,9 +21,86 @@ passives), as rows of signoff/crossings.toml.
 Results
 -------
 
-RESULTS_TABLE
+Every figure is from the schematic. Trimmed code and cutoff come from each bench's own trim search.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - figure
+     - ss (slow, cold)
+     - ff at 1.62 V
+     - ss_low
+     - ff_high
+   * - trim
+     - trimmed code, cutoff (MHz)
+     - 63, 49.96
+     - 134, 49.90
+     - 36, 50.04
+     - 173, 49.94
+   * - trim
+     - largest step (%)
+     - 1.29
+     - 1.36
+     - 1.40
+     - 1.76
+   * - gain
+     - Vout/V1 at 10 kHz, filter / test (dB)
+     - 30.9 / 30.9
+     - 22.8 / 22.9
+     - 31.0 / 31.0
+     - 22.9 / 22.9
+   * - im3
+     - IM3 (dBc)
+     - -33.5
+     - -43.7
+     - -35.5
+     - -39.8
+   * - im3
+     - smallest margin, OTA1 PMOS input / OTA3 NMOS tail (mV)
+     - 353 / 36
+     - -92 / 276
+     - 356 / 29
+     - -93 / 286
+   * - startup
+     - powerup (us)
+     - 0.88
+     - 1.07
+     - 0.88
+     - 0.76
+   * - testmode
+     - start (ns)
+     - 448
+     - 380
+     - 361
+     - 340
+   * - testmode
+     - fosc/fc, count
+     - 0.871, 87
+     - 0.815, 81
+     - 0.853, 85
+     - 0.838, 84
+   * - testmode
+     - count error (%)
+     - 2.26
+     - 4.71
+     - 0.30
+     - 1.29
 
 What the runs show
 ------------------
 
-FINDINGS
+- Every block starts at every crossing: the powerup settles within 1.1 us and the test mode
+  oscillates within 450 ns.
+- The trim reaches 50 MHz within 0.2% at all four, with steps of 1.8% or less.
+- IM3 misses -40 dBc at ss (-33.5 dBc) and at ss_low (-35.5), where the locked row already stands in
+  signoff/pending, and at ff_high by 0.2 dB (-39.8 dBc at code 173, the highest trimmed code of
+  the crossings). The ff_high case is listed in signoff/pending.
+- The count error misses 3% at ff at 1.62 V (4.7%), where fosc/fc is 0.815 against 0.852 at tt.
+  It is listed in signoff/pending beside the locked count_error row, which misses at ff too.
+- Headroom window 2 is open at both fast crossings, with OTA1's PMOS inputs 92 and 93 mV into
+  triode at the two-tone peak, and the integrator gain is 23 dB there (F6 in the design review).
+- Three runs exit non-zero from ``signoff sim`` because a row of the locked configuration misses
+  there: trim at ss (signoff sim prints centre, a tt-only row, at every corner), im3 at ss and
+  testmode at ff at 1.62 V. Their figures were all measured. The copy of signoff/crossings.toml
+  judges only the trim rows, so its other benches print without a verdict.

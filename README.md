@@ -23,32 +23,36 @@ counter reads that oscillation against a 20 MHz clock, so a tester can read the 
 
 ## Results
 
-All figures come from the schematic (no layout is extracted yet), from the CI run of
-`signoff run signoff/tafbiquad.toml` on a clean clone of commit 2853731 (only this table has changed since), at ss (1.62 V, -40 C),
-tt (1.8 V, 27 C) and ff (1.98 V, 85 C). Worst is the corner named.
+All figures come from the schematic: the core is not drawn yet, so nothing here is extracted.
+They come from single-bench runs (`signoff sim CONFIG BENCH --corner C`) and from `make
+crossings`, on the circuit of commit 23cec86, except where the run column names an earlier
+commit, whose circuit differed only in the bias DAC's reference start-up (same unit currents).
+Corners are ss (1.62 V, -40 C, high passives), tt (1.8 V, 27 C) and ff (1.98 V, 85 C, low
+passives). The CI run of a clean clone is named in the closing note of each landing.
 
-| row | limit | worst | where | status |
-|---|---|---|---|---|
-| cutoff, trimmed | 47.5 to 52.5 MHz | 50.04 MHz (codes 7, 62, 112 at ss, tt, ff) | ss | met |
-| largest trim step | at most 4% | 1.63% | ff | met |
-| cutoff at code 64 | 45 to 55 MHz | 50.49 MHz | tt | met |
-| function (150 MHz against 5 MHz) | at least 15 dB | 18.1 dB | ff | met |
-| input noise at 10 MHz | at most 10 pA/rtHz | 8.46 pA/rtHz | ff | met |
-| IM3, two tones of 150 mV | at most -40 dBc | -35.1 dBc (-41.7 at tt, -51.8 at ff) | ss | missed, pending |
-| offset sigma, code 0 | at most 6 mV | 2.14 mV | ss, 30 samples | met |
-| offset sigma, code 127 | at most 6 mV | 1.37 mV | ss, 30 samples | met |
-| power, filter mode | at most 1.8 mW | 0.949 mW | tt | met |
-| phase margin, V1 loop, filter / test | at least 50 deg | 68.2 / 67.4 deg | tt | met |
-| phase margin, Vout loop, filter / test | at least 50 deg | 76.9 / 76.9 deg | tt | met |
-| powerup, after the ramp and from both latched states | at most 2 us | 1.82 us | ss | met |
-| count error | at most 3% | 6.06% at ff (0.26% at tt), no oscillation at ss | ss, ff | missed, pending |
-| oscillation start | at most 1000 ns | 1377 ns at ff (170 ns at tt), no oscillation at ss | ss, ff | missed, pending |
-| trim yield (stretch) | at least 0.97 | 0.898 | ss, 500 samples | missed, stretch |
-| model cutoff, logic bench, reset test, flow | | not built | | pending |
+| row | limit | figure | where | run | status |
+|---|---|---|---|---|---|
+| cutoff, trimmed | 47.5 to 52.5 MHz | 49.96 / 49.93 MHz (codes 63, 101) | ss / tt | trim | met |
+| cutoff, trimmed, crossings | 47.5 to 52.5 MHz | 50.04, 49.94, 50.01 MHz (codes 36, 173, 203) | ss_low, ff_high, ff_high_lv | trim, crossings | met |
+| largest trim step | at most 4% | 1.76% | ff_high | trim, crossings | met |
+| cutoff at code 128 | 45 to 55 MHz | 53.74 MHz | tt | trim | met |
+| function (150 MHz against 5 MHz) | at least 15 dB | 20.7 dB | ss | filter, 3f63b31 | met |
+| input noise at 10 MHz | at most 10 pA/rtHz | 8.30 pA/rtHz | ff | noise, 3f63b31 | met |
+| IM3, two tones of 150 mV | at most -40 dBc | -33.5 dBc (code 63); -39.8 at ff_high | ss | im3, crossings | missed, pending |
+| power, filter mode | at most 1.8 mW | 1.14 mW | tt | power | met |
+| phase margin, V1 loop, filter / test | at least 50 deg | 76.8 / 52.9 deg | ss | cmloop, 3f63b31 | met |
+| phase margin, Vout loop, filter / test | at least 50 deg | 75.7 / 76.1 deg | tt | cmloop, 3f63b31 | met |
+| powerup | at most 2 us | 1.07 us | ff at 1.62 V | startup, crossings | met |
+| count error | at most 3% | 2.26% at ss; 4.7% at ff at 1.62 V | ss, ff | testmode, crossings | missed at ff, pending |
+| oscillation start | at most 1000 ns | 448 ns | ss | testmode, crossings | met |
+| latch-free power-up (own row) | split at most 200 mV | 66 mV, 12 samples | ss | latch | met |
+| cutoff spread at a fixed code (own row) | at most 1.5% | 2.45% | ss, 30 samples | fcmatch, 3f63b31 | missed, pending |
+| model cutoff, logic bench, reset test, flow | | not built | | | pending |
 
-The trim, offset and trimyield benches each had an operating point that ngspice reached only by
-its transient fallback, which signoff notes in the run. The unmet rows, with their reasons, are
-listed in signoff/pending, and doc/design_review.rst gives the headroom runs behind the IM3 row.
+The offset rows and the trim-yield stretch row were not run on this circuit outside CI. The
+integrator gain Vout/V1 is 31 dB at ss and 23 dB at ff (gain bench), below the plan's 40 dB, and
+the PMOS inputs leave saturation at the two-tone peak at ff. These and the other open items stand
+in signoff/pending, and doc/design_review.rst and doc/crossings.rst give the runs behind them.
 
 ## Use
 
