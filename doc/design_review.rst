@@ -50,7 +50,8 @@ Findings
      - high
      - Offset budgeted at the lowest code at ss with every tail, input and steering device.
      - offset bench, 30 mismatch samples at ss, codes 0 and 127.
-     - met: sigma 2.1 mV at code 0 and 1.4 mV at code 127.
+     - met: sigma 4.63 mV at code 0 and 2.24 mV at code 255 (offset bench, 30 samples at ss, after
+       the eight-bit DAC and the test-mode changes); 2.1 and 1.4 mV on the first circuit.
    * - R5
      - Test-mode start margin near 1.0 once the lead's damping and OTA2's lost overdrive at a
        quarter current are counted.

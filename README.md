@@ -43,13 +43,14 @@ passives). The CI run of a clean clone is named in the closing note of each land
 | phase margin, V1 loop, filter / test | at least 50 deg | 76.8 / 52.9 deg | ss | cmloop, 3f63b31 | met |
 | phase margin, Vout loop, filter / test | at least 50 deg | 75.7 / 76.1 deg | tt | cmloop, 3f63b31 | met |
 | powerup | at most 2 us | 1.07 us | ff at 1.62 V | startup, crossings | met |
-| count error | at most 3% | 2.26% at ss; 4.7% at ff at 1.62 V | ss, ff | testmode, crossings | missed at ff, pending |
-| oscillation start | at most 1000 ns | 448 ns | ss | testmode, crossings | met |
+| count error | at most 3% | 3.55% (2.26% at ss; 4.7% at ff at 1.62 V) | ff | testmode | missed at ff, pending |
+| oscillation start | at most 1000 ns | 448 ns (305 ns at ff) | ss | testmode, crossings | met |
+| offset sigma, code 0 / code 255 | at most 6 mV | 4.63 / 2.24 mV | ss, 30 samples | offset | met |
 | latch-free power-up (own row) | split at most 200 mV | 66 mV, 12 samples | ss | latch | met |
 | cutoff spread at a fixed code (own row) | at most 1.5% | 2.45% | ss, 30 samples | fcmatch, 3f63b31 | missed, pending |
 | model cutoff, logic bench, reset test, flow | | not built | | | pending |
 
-The offset rows and the trim-yield stretch row were not run on this circuit outside CI. The
+The trim-yield stretch row was not run on this circuit outside CI. The
 integrator gain Vout/V1 is 31 dB at ss and 23 dB at ff (gain bench), below the plan's 40 dB, and
 the PMOS inputs leave saturation at the two-tone peak at ff. These and the other open items stand
 in signoff/pending, and doc/design_review.rst and doc/crossings.rst give the runs behind them.
