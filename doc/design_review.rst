@@ -141,7 +141,8 @@ Findings
      - DAC reference and units in strong inversion, replica diodes of 17 and 35 um2 at the
        triodes' length, a larger vnref triode, triode overdrive of about 0.2 V at code 0 at ss.
      - fcmatch bench in signoff/mismatch.toml (30 samples at ss); trimyield.
-     - open: 7.0% at code 36 at ss against 1.5%. The residual offset between each OTA's vn and
+     - open: 1.73% at code 63 at ss against 1.5% (CI run of 1dd09ae), 7.0% at code 36 before the
+       test-mode capacitance copy moved the ss code. The residual offset between each OTA's vn and
        vnref in the common-mode loops dominates (doc/failures.rst, Cutoff mismatch).
    * - P5
      - Span and step do not fit seven bits with Gm near sqrt(itune).
@@ -162,8 +163,8 @@ Findings
      - latch bench, row latch_free in signoff/mismatch.toml (250 samples at ss, which include
        samples 59, 125, 181 and 201); startup bench (powerup row).
      - met on the schematic: the first circuit latched in 5 of 250 samples in filter mode and 52
-       in test mode in the latch bench; the new core keeps every split under 106 mV (latch bench,
-       ss, 250 samples, after the test-mode merge).
+       in test mode in the latch bench; the new core keeps every split under 141 mV (latch bench,
+       ss, 250 samples, CI run of 1dd09ae, with the DAC start-up).
    * - F4
      - Found on the first circuit. fosc/fc 0.78 at tt and 0.83 at ff, no start at ss. Most of it is
        small-signal: OTA2's phase at 50 MHz and the bridged overlaps move C1 between modes.

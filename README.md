@@ -46,8 +46,8 @@ passives). The CI run of a clean clone is named in the closing note of each land
 | count error | at most 3% | 3.55% (2.26% at ss; 4.7% at ff at 1.62 V) | ff | testmode | missed at ff, pending |
 | oscillation start | at most 1000 ns | 448 ns (305 ns at ff) | ss | testmode, crossings | met |
 | offset sigma, code 0 / code 255 | at most 6 mV | 4.63 / 2.24 mV | ss, 30 samples | offset | met |
-| latch-free power-up (own row) | split at most 200 mV | 66 mV, 12 samples | ss | latch | met |
-| cutoff spread at a fixed code (own row) | at most 1.5% | 2.45% | ss, 30 samples | fcmatch, 3f63b31 | missed, pending |
+| latch-free power-up (own row) | split at most 200 mV | 140 mV, 250 samples | ss | latch, CI run of 1dd09ae | met |
+| cutoff spread at a fixed code (own row) | at most 1.5% | 1.73% | ss, 30 samples | fcmatch, CI run of 1dd09ae | missed, pending |
 | model cutoff, logic bench, reset test, flow | | not built | | | pending |
 
 The trim-yield stretch row was not run on this circuit outside CI. The
