@@ -440,8 +440,11 @@ Slow operating points at ss after the DAC start-up
   with XMkick removed and 14 s with a nodeset on pdac, ndac, kick, vnref and the common-mode
   nodes (scratch runs of the CI's own deck). The kick's loop gives Newton a second branch to search
   from a zero guess.
-- **Status:** not fixed. CI no longer ends within 30 minutes on 8 cores. A kick that is off at DC,
-  or nodesets in the trim and trim-yield benches, are the next steps.
+- **Status:** not fixed. CI no longer ends within 30 minutes on 8 cores. In the CI run of 1dd09ae
+  the trim bench at ss_low did not finish within its 30 minutes beside the other configurations,
+  so signoff/crossings.toml failed. The trim benches now have 90 minutes. A kick that is off at
+  DC is the next step; nodesets and a larger itl1 gave uncertain gains of up to 45% in scratch
+  runs on a loaded machine.
 
 Measurement code
 ----------------
