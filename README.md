@@ -28,7 +28,9 @@ They come from single-bench runs (`signoff sim CONFIG BENCH --corner C`) and fro
 crossings`, on the circuit of commit 23cec86, except where the run column names an earlier
 commit, whose circuit differed only in the bias DAC's reference start-up (same unit currents).
 Corners are ss (1.62 V, -40 C, high passives), tt (1.8 V, 27 C) and ff (1.98 V, 85 C, low
-passives). The CI run of a clean clone is named in the closing note of each landing.
+passives). Two figures come from the CI run of a clean clone of 1dd09ae, whose mismatch
+configuration finished; its crossings configuration failed on a trim time-out at ss_low, which
+c863344 raises, and no complete CI run of this circuit has been made yet.
 
 | row | limit | figure | where | run | status |
 |---|---|---|---|---|---|
