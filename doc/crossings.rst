@@ -2,8 +2,8 @@ Crossings
 =========
 
 Each block's shortest bench was run once at the crossings that the specification's ranges allow,
-outside CI, with ``make crossings`` on the schematic of commit 23cec86, whose circuit is the one signed off
-here. Slow and cold is the locked
+outside CI, with ``make crossings`` on the schematic of commit 23cec86, whose circuit is the one
+in the README's table. Slow and cold is the locked
 ss corner (ss, 1.62 V, -40 C, high passives). Fast and hot at low supply is ff at 85 C with its low
 passives and the supply at 1.62 V. The two passives crossings are ss at 1.62 V, -40 C with low
 passives (ss_low) and ff at 1.98 V, 85 C with high passives (ff_high). The benches stand for the
