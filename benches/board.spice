@@ -7,6 +7,12 @@ Rmix inp inn 100k
 Cnextp outp 0 200f
 Cnextn outn 0 200f
 Cosc osc 0 5f
+* Starting guess for the operating point, not a held value: V1, Vout and the sense nodes near
+* their values at ss. From all nodes at zero, Newton first finds the power-up latch (OTA3's vn at
+* 0 V), which the recovery detector then has to pull it out of, and each operating point at ss took
+* gmin or source stepping, about 3.5 s a point. With this guess each converges directly in about
+* 0.5 s at every corner and crossing, to the same solution within the solver's tolerance.
+.nodeset v(inp)=0.7 v(inn)=0.7 v(outp)=0.7 v(outn)=0.7 v(xdut.vn1)=0.18 v(xdut.vn3)=0.18
 .ends board
 
 * Same board with the common-mode links brought out, so the loop bench can break them
@@ -27,6 +33,8 @@ Rmix inp inn 100k
 Cnextp outp 0 200f
 Cnextn outn 0 200f
 Cosc osc 0 5f
+* Starting guess as on the board above.
+.nodeset v(inp)=0.7 v(inn)=0.7 v(outp)=0.7 v(outn)=0.7 v(vn1)=0.18 v(vn3)=0.18
 .ends board_open
 
 * REFERENCE CURRENT AND TRIM PINS
