@@ -206,11 +206,12 @@ Findings
      - Found on the first circuit. The trim, offset and trimyield benches reached some operating
        points only by ngspice's transient fallback.
      - medium
-     - With the latch gone the latch bench never falls back. The offset bench still does for one
-       of ten operating points (sample 5, code 0, 5 samples at ss); raising itl1, gminsteps and
-       srcsteps did not help.
-     - signoff notes in the CI run.
-     - open, listed in signoff/pending.
+     - With the latch gone the latch bench never falls back. The remaining slow points came from
+       Newton finding the power-up latch first from a zero guess, so the bench board now gives a
+       starting guess near the ss solution (failures document, slow operating points).
+     - `signoff sim` at ss of every bench, logs read: no transient fallback and no gmin or source
+       stepping, apart from the latch bench's first point at 0 V supply.
+     - closed for the benches run; the full CI run is the check at every corner.
    * - P1
      - The amplitude rule and the start margin cannot both hold with a degenerated quarter-current
        OTA2.

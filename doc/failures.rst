@@ -436,15 +436,20 @@ Slow operating points at ss after the DAC start-up
 - **Seen:** after the start-up kick went into the bias DAC, the trim bench at ss and ss_low took
   about 20 minutes against 4 at tt, and a trim-yield sample about 40 s of CPU. Most operating
   points at ss fail dynamic gmin stepping and reach a solution only by true gmin or source stepping.
-- **Cause:** six AC runs of the trim bench at ss_low took 23 s of analysis with the kick, 9 s
-  with XMkick removed and 14 s with a nodeset on pdac, ndac, kick, vnref and the common-mode
-  nodes (scratch runs of the CI's own deck). The kick's loop gives Newton a second branch to search
-  from a zero guess.
-- **Status:** not fixed. CI no longer ends within 30 minutes on 8 cores. In the CI run of 1dd09ae
-  the trim bench at ss_low did not finish within its 30 minutes beside the other configurations,
-  so signoff/crossings.toml failed. The trim benches now have 90 minutes. A kick that is off at
-  DC is the next step; nodesets and a larger itl1 gave uncertain gains of up to 45% in scratch
-  runs on a loaded machine.
+- **Cause:** the kick was not it. In scratch runs of a trim-yield sample at ss, removing XMkick
+  made the run slower (41 s against 31 s), while removing the recovery detector made each operating
+  point converge directly, but into the power-up latch (Vout at 1.26 V, vn1 at 24 mV). From all
+  nodes at zero, Newton heads for the latch first and the detector then has to pull it out, which
+  takes gmin or source stepping at ss. The earlier figures for the kick came from a loaded machine.
+- **Fix:** the bench board gives ngspice a starting guess (`.nodeset`) with V1 and Vout at 0.7 V
+  and the sense nodes at 0.18 V, their values at ss. It is released before the solution, so the
+  operating point is the circuit's own. A guess of 0.28 V on the sense nodes made ss slower
+  (39 s), so it is kept at the ss values, which also suit tt, ff and the crossings. A trim-yield
+  sample now takes 2.5 s at ss, tt, ff, ss_low and ff at 1.62 V with the same code and a cutoff
+  within 0.02%, and the trim bench at ss takes 58 s against about 20 minutes. The filter, noise,
+  gain, cmloop, offset (30 samples), im3, startup, testmode, trim and fcmatch benches at ss reach
+  every operating point by plain Newton (`signoff sim` at ss, logs read for gmin or source
+  stepping). The latch bench's first point at 0 V supply still takes dynamic gmin stepping.
 
 Measurement code
 ----------------
