@@ -15,26 +15,19 @@ Cosc osc 0 5f
 .nodeset v(inp)=0.7 v(inn)=0.7 v(outp)=0.7 v(outn)=0.7 v(xdut.vn1)=0.18 v(xdut.vn3)=0.18
 .ends board
 
-* Same board with the common-mode links brought out, so the loop bench can break them
-.subckt board_open inp inn outp outn ten_src osc vn1 vn3 cm1 cm23 vdd
-XBias iref trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 test_en ibias1 ibias2 ibias3 ishunt icomp
-+ vtune_n vtune_p vnref vdd 0 bias_dac
-XCore inp inn outp outn vn1 vn3 cm1 cm23 cm23 ibias1 ibias2 ibias3 ishunt vtune_n vtune_p vnref test_en
-+ vdd 0 biquad_core
-XComp outp outn osc icomp test_en vdd 0 comparator
+* Same board around the top with its common-mode links cut (tafbiquad_open, made by the loop
+* bench from the top netlist), so the loop bench can break them
+.subckt board_open inp inn outp outn ten_src osc sense_v1 sense_out link_v1 link_out vdd
+XDut inp inn outp outn iref trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 test_en osc vdd 0
++ sense_v1 sense_out link_v1 link_out tafbiquad_open
 XPins iref trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 vdd pins
-Cw_vn1 vn1 0 15f
-Cw_vn3 vn3 0 15f
-Cw_vtune_n vtune_n 0 20f
-Cw_vtune_p vtune_p 0 20f
-Cw_vnref vnref 0 20f
 Rten ten_src test_en 1k
 Rmix inp inn 100k
 Cnextp outp 0 200f
 Cnextn outn 0 200f
 Cosc osc 0 5f
-* Starting guess as on the board above.
-.nodeset v(inp)=0.7 v(inn)=0.7 v(outp)=0.7 v(outn)=0.7 v(vn1)=0.18 v(vn3)=0.18
+* Starting guess as on the board above
+.nodeset v(inp)=0.7 v(inn)=0.7 v(outp)=0.7 v(outn)=0.7 v(sense_v1)=0.18 v(sense_out)=0.18
 .ends board_open
 
 * REFERENCE CURRENT AND TRIM PINS

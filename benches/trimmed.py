@@ -45,7 +45,10 @@ def compose(deck, run_dir, stem, params):
 
 
 def simulate(deck, run_dir, stem, **params):
-    path = compose(deck, run_dir, stem, params)
+    return run(compose(deck, run_dir, stem, params), run_dir, stem)
+
+
+def run(path, run_dir, stem):
     log = run_dir / f"{stem}.log"
     with open(log, "w") as handle:
         status = subprocess.run(["ngspice", "-b", path.name], cwd=run_dir, stdout=handle,

@@ -1,5 +1,7 @@
 import argparse
 
+import numpy as np
+
 from measure import emit, in_dir, run_cli, run_dir
 from measure.loopgain import phase_margin, read_probe_runs
 
@@ -24,6 +26,13 @@ def main():
     directory = run_dir(args.dir)
     for stem, name in LOOPS.items():
         freq, loop_gain = read_probe_runs(in_dir(directory, f"{stem}_v.txt"), in_dir(directory, f"{stem}_i.txt"))
+        # A common-mode loop under unity gain at DC does not hold its node at all, so it has no
+        # margin to offer and is given 0, which fails the row. A vn that steers nothing gives T = 0.
+        if abs(loop_gain[0]) < 1:
+            print(f"{name}: |T| is {abs(loop_gain[0]):.3g} at {freq[0]:.3g} Hz, the loop does not regulate")
+            emit(name, 0.0)
+            continue
+        emit(name.replace("pm_", "dc_gain_").replace("_deg", "_db"), 20 * np.log10(abs(loop_gain[0])))
         margin, unity_hz = phase_margin(freq, loop_gain, dc_phase=None)
         emit(name, margin)
         emit(name.replace("pm_", "dc_sign_").replace("_deg", ""), 1 if loop_gain[0].real > 0 else -1)
