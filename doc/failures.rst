@@ -367,10 +367,14 @@ Cutoff mismatch
   2 n UT dI/I of the steered current.
 - **Attempt 2:** the amplifier's NMOS mirror (XMda, XMdb, XMx) from 4 by 1 um to 8 by 2 um. The
   spread fell only to 6.2%, and pm_v1 at tt fell from 70.3 to 58.6 deg (cmloop bench). Reverted.
-- **Status:** 7.0% at code 36, the code the trim search picks at ss (mismatch configuration,
-  fcmatch bench, 30 samples), against 1.5%. The row stays pending. The next lever is the
-  common-mode loop's accuracy (a larger steered share or a second gain stage), which sits outside
-  the tune path.
+- **Since then:** the test-mode capacitance copy and the later core changes brought the spread
+  to 1.73% at code 63 (CI run of 1dd09ae) and 1.725% with the bench board's starting guess
+  (fcmatch, ss, 30 samples, schematic).
+- **Attempt 3:** in scratch copies, the common-mode amplifier's pair XMa1/XMa2 at four times the
+  area (20 by 1 um) gave 1.67%, and the triode halves at four times the area with the same W/L
+  (6.4 by 2 and 11.2 by 2 um) gave 1.60% (fcmatch, ss, 30 samples, schematic each). Neither meets
+  1.5%, and the triodes at L 2 would leave the DAC's replica segments at L 1, so neither was kept.
+- **Status:** 1.725% against 1.5%, pending after three attempts.
 
 Bias DAC reference slow after power-up
 --------------------------------------
