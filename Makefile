@@ -3,19 +3,35 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build cells test signoff unit typical count-factor crossings clean
+.PHONY: all build cells layout picture test signoff unit typical count-factor crossings clean
 
 all: build
 
 include mk/logic.mk
 
-build: cells cosim
+build: cells cosim layout
 
 # CELLS
 # bias_dac.spice is typed out by its script and committed, so the build checks that they agree.
 cells:
 	$(PYTHON) cells/bias_dac.py
 	git diff --exit-code -- cells/bias_dac.spice
+
+# LAYOUT
+# The core and its OTAs are drawn by Magic in batch into build/layout, as .mag files and one GDS.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+layout:
+	rm -rf build/layout
+	mkdir -p build
+	$(MAGIC) layout/build.tcl </dev/null >build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
+	@if grep -q "^Error" build/layout.log; then grep "^Error" build/layout.log; exit 1; fi
+	test -s build/layout/biquad_core.gds
+
+# doc/biquad_core_layout.png is drawn from the GDS by KLayout and committed.
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/biquad_core.gds doc/biquad_core_layout.png
 
 # TESTS
 test: build unit readout signoff

@@ -122,20 +122,6 @@ XC1p v1p vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XC1n v1n vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XC2p outp vss sky130_fd_pr__cap_mim_m3_1 w=22.8 l=22.8
 XC2n outn vss sky130_fd_pr__cap_mim_m3_1 w=22.8 l=22.8
-
-* WIRE LOADS
-Cw_v1p v1p vss 20f
-Cw_v1n v1n vss 20f
-Cw_outp outp vss 20f
-Cw_outn outn vss 20f
-Cw_o2p o2p vss 5f
-Cw_o2n o2n vss 5f
-Cw_d1 d1 vss 5f
-Cw_d2 d2 vss 5f
-Cw_xg1 xg1 vss 15f  ; with the deep n-well
-Cw_xg2 xg2 vss 15f
-Cw_pg pg vss 5f
-Cw_ng ng vss 5f
 .ends biquad_core
 
 .subckt shunt v1p v1n ten tenb vdd vss
@@ -145,10 +131,6 @@ XRp v1p rp vss sky130_fd_pr__res_high_po w=1 l=7
 XRn v1n rn vss sky130_fd_pr__res_high_po w=1 l=7
 XSn rp ten rn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17 ps=17
 XSp rp tenb rn vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
-
-* WIRE LOADS
-Cw_rp rp vss 2f
-Cw_rn rn vss 2f
 .ends shunt
 
 .subckt recovery v1p v1n outp outn vn1 vn3 ibias1 vdd vss
@@ -185,9 +167,4 @@ XMr g pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Small, because their junctions load V1 and Vout in operation, where g sits near ground.
 XMe1 v1p g outp vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMe2 v1n g outn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* WIRE LOADS
-Cw_f1 f1 vss 5f
-Cw_f3 f3 vss 5f
-Cw_g g vss 10f
 .ends recovery

@@ -58,11 +58,4 @@ XBi2 bypass_b bypass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0
 XBn sn1 bypass sn2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XBp sp1 bypass_b sp2 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=2.32 pd=18.3 ps=18.3
 
-* WIRE LOADS
-Cw_sn1 sn1 vss 5f
-Cw_sn2 sn2 vss 5f
-Cw_sp1 sp1 vss 5f
-Cw_sp2 sp2 vss 5f
-Cw_outp outp vss 10f
-Cw_outn outn vss 10f
 .ends ota
