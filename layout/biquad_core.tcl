@@ -565,10 +565,12 @@ proc draw_biquad_core {{outdir .}} {
 proc core::otas {x0 y trunkname} {
     variable outdir
     upvar 1 $trunkname trunk
+    # OTA2 is mirrored, which brings inn to the channel side: V1n then leaves two OTAs from
+    # the far edge and V1p one, rather than three and none.
     set instances {
-        XO1 {v1p v1n outp outn vn1 cm1 vnref ibias1 vtune_n vtune_p vdd vss vss}
-        XO2 {v1p v1n o2p o2n vn2 cm2 vnref ibias2 vtune_n vtune_p vdd vss ten}
-        XO3 {outp outn v1n v1p vn3 cm3 vnref ibias3 vtune_n vtune_p vdd vss vss}
+        XO1 0 {v1p v1n outp outn vn1 cm1 vnref ibias1 vtune_n vtune_p vdd vss vss}
+        XO2 1 {v1p v1n o2p o2n vn2 cm2 vnref ibias2 vtune_n vtune_p vdd vss ten}
+        XO3 0 {outp outn v1n v1p vn3 cm3 vnref ibias3 vtune_n vtune_p vdd vss vss}
     }
     set ports {inp inn outp outn vn cm_in vnref ibias vtune_n vtune_p vdd vss bypass}
     set shapes [shapes ota]
@@ -590,18 +592,23 @@ proc core::otas {x0 y trunkname} {
     }
     close $file
 
-    foreach {name nets} $instances {
+    foreach {name mirror nets} $instances {
         load biquad_core
         box values 0 0 0 0
         set dx [expr {$x0 - $left}]
         set dy [expr {$y - $bottom}]
-        getcell ota child 0 0 parent [um $dx] [um $dy]
+        if {$mirror} {
+            getcell ota h child 0 0 parent [um [expr {$x0 + $right}]] [um $dy]
+        } else {
+            getcell ota child 0 0 parent [um $dx] [um $dy]
+        }
         set rails {}
         set lefts {}
         set rising {}
         foreach port $ports net $nets {
             if {![info exists trunk($net)]} continue
             lassign [dict get $pins $port] layer a b c d
+            if {$mirror} {lassign [list [expr {$left + $right - $c}] [expr {$left + $right - $a}]] a c}
             set pin [list $net [expr {($b + $d) / 2 + $dy}] [expr {$a + $dx}] [expr {$c + $dx}]]
             if {$layer in {metal1 m1}} {
                 lappend rails $pin

@@ -20,8 +20,9 @@ proc ota::rect {layer x0 y0 x1 y1} {
 }
 
 proc ota::via {x y} {
-    box values [i [expr {$x - 0.13}]] [i [expr {$y - 0.13}]] \
-        [i [expr {$x + 0.13}]] [i [expr {$y + 0.13}]]
+    set x [i $x]
+    set y [i $y]
+    box values [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
     sky130::via1_draw
 }
 
@@ -125,6 +126,15 @@ proc ota::device {name gen row x y w l nf stripes gates body side {guard 1}} {
         set gx [expr {$x + ($fm + 0.5 - $nf / 2.0) * $pitch}]
         pin $net gate $row $fs $gx $py
     }
+}
+
+# Stripes of a device whose body is its source: an end dummy each side, then
+# drains between sources.
+proc ota::half {source drain drains} {
+    set s [list $source $source]
+    for {set k 0} {$k < $drains} {incr k} {lappend s $drain $source}
+    lappend s $source
+    return $s
 }
 
 # ROUTING
@@ -237,9 +247,10 @@ proc ota::build {} {
     set yp 36.4
     set yp2 45.4
     set yp1 54.4
-    set height 59.6
-    set width 134.6
-    set cx 66.3
+    set yp0 62.25
+    set height 67.25
+    set width 92.8
+    set cx 46.4
 
     # NMOS TAILS AND MIRROR (substrate)
     set s {vss vss ibias vss ibias vss}
@@ -262,26 +273,28 @@ proc ota::build {} {
     rect m1 [expr {$xi2 + 0.105}] [expr {$yn2 + 0.435}] [expr {$xx - 1.215}] [expr {$yn2 + 0.665}]
 
     # INPUT PAIR AND N TRIODE (isolated p-wells in deep n-well)
-    set s [list sn1 sn1]
-    for {set k 0} {$k < 16} {incr k} {lappend s outn sn1}
-    lappend s sn1
-    set g [concat d [lrepeat 32 inp] d]
-    set xm [expr {$cx - 1.86 - 2.17 - 14.0}]
-    device XMn1 sky130_fd_pr__nfet_01v8_lvt d $xm $yd 5 0.5 34 $s $g sn1 top
-    set s [list sn2 sn2]
-    for {set k 0} {$k < 16} {incr k} {lappend s outp sn2}
-    lappend s sn2
-    set g [concat d [lrepeat 32 inn] d]
-    device XMn2 sky130_fd_pr__nfet_01v8_lvt d [expr {2 * $cx - $xm}] $yd 5 0.5 34 $s $g sn2 top
+    # Each input device is split in two halves in wells of their own, in the order
+    # XMn1 XMn2 XRn XMn2 XMn1, so the pair is common-centroid with its bodies on its sources.
+    set xa [expr {$cx - 29.24}]
+    set xb [expr {$cx - 11.71}]
+    foreach {half x} [list a $xa b [expr {2 * $cx - $xa}]] {
+        device XMn1$half sky130_fd_pr__nfet_01v8_lvt d $x $yd 5 0.5 18 \
+            [half sn1 outn 8] [concat d [lrepeat 16 inp] d] sn1 top
+    }
+    foreach {half x} [list a $xb b [expr {2 * $cx - $xb}]] {
+        device XMn2$half sky130_fd_pr__nfet_01v8_lvt d $x $yd 5 0.5 18 \
+            [half sn2 outp 8] [concat d [lrepeat 16 inn] d] sn2 top
+    }
     device XRn sky130_fd_pr__nfet_01v8_lvt d $cx $yd 3.2 1 2 {sn1 vn sn2} {vtune_n vtune_n} vn top
 
-    set dx0 [expr {$cx - 33.62}]
-    set dx1 [expr {$cx + 33.62}]
+    set dx0 [expr {$cx - 38.51}]
+    set dx1 [expr {$cx + 38.51}]
     set dy0 [expr {$yd - 4.87}]
     set dy1 [expr {$yd + 4.87}]
     box values [i $dx0] [i $dy0] [i $dx1] [i $dy1]
     sky130::deep_nwell_draw
-    foreach sx [list [expr {$cx - 2.945}] [expr {$cx + 2.945}]] {
+    foreach off {-20.475 -2.945 2.945 20.475} {
+        set sx [expr {$cx + $off}]
         rect nwell [expr {$sx - 0.5}] $dy0 [expr {$sx + 0.5}] $dy1
     }
     foreach sx [list [expr {$dx0 - 0.03}] [expr {$dx1 + 0.03}]] {
@@ -291,19 +304,19 @@ proc ota::build {} {
     }
 
     # P INPUT PAIR, P TRIODE AND COMMON-MODE PAIR (own n-wells)
-    set s [list sp1 sp1]
-    for {set k 0} {$k < 7} {incr k} {lappend s outn sp1}
-    lappend s sp1
-    set g [concat d [lrepeat 14 inp] d]
-    set xm [expr {$cx - 9.38}]
-    device XMp1 sky130_fd_pr__pfet_01v8_lvt p $xm $yp 5 0.35 16 $s $g sp1 bot
-    set s [list sp2 sp2]
-    for {set k 0} {$k < 7} {incr k} {lappend s outp sp2}
-    lappend s sp2
-    set g [concat d [lrepeat 14 inn] d]
-    device XMp2 sky130_fd_pr__pfet_01v8_lvt p [expr {2 * $cx - $xm}] $yp 5 0.35 16 $s $g sp2 bot
+    # Same order as the NMOS. A half has seven fingers, so its drain end takes a
+    # dummy tied wholly to the drain.
+    foreach {dev source drain gate x} [list XMp1 sp1 outn inp 15.87 XMp2 sp2 outp inn 7.14] {
+        set s [list $source $source]
+        for {set k 2} {$k <= 8} {incr k} {lappend s [expr {$k % 2 ? $source : $drain}]}
+        lappend s $drain
+        set g [concat d [lrepeat 7 $gate] d]
+        device ${dev}a sky130_fd_pr__pfet_01v8_lvt p [expr {$cx - $x}] $yp 5 0.35 9 $s $g $source bot
+        device ${dev}b sky130_fd_pr__pfet_01v8_lvt p [expr {$cx + $x}] $yp 5 0.35 9 \
+            [lreverse $s] $g $source bot
+    }
     device XRp sky130_fd_pr__pfet_01v8_lvt p $cx $yp 5.6 1 2 {sp1 vp sp2} {vtune_p vtune_p} vp bot
-    device XMa sky130_fd_pr__pfet_01v8_lvt p [expr {$cx - 19.84}] $yp 5 0.5 6 \
+    device XMa sky130_fd_pr__pfet_01v8_lvt p [expr {$cx - 24.09}] $yp 5 0.5 6 \
         {ca ca da ca db ca ca} {d cm_in cm_in vnref vnref d} ca bot
 
     # PMOS STEERING, BYPASS AND TAILS (vdd well)
@@ -313,17 +326,25 @@ proc ota::build {} {
     device XBi1 sky130_fd_pr__pfet_01v8 p2 [expr {$cx - 7.94}] [expr {$yp2 + 0.825}] 0.84 0.15 1 \
         {bypass_b vdd} {bypass} vdd top 0
 
-    set s {vdd vdd pb vdd pb vdd pb vdd pb vdd}
-    for {set k 0} {$k < 36} {incr k} {
-        lappend s [expr {$k % 4 == 0 || $k % 4 == 3 ? "sp1" : "sp2"}] vdd
+    # The tails fold into two rows, and each row's pattern is the other's
+    # complement, so XMtp1 and XMtp2 share their centroid.
+    set upper {vdd vdd pb vdd pb vdd pb vdd pb vdd}
+    set lower {vdd vdd}
+    for {set k 0} {$k < 18} {incr k} {
+        set a [expr {$k % 4 == 0 || $k % 4 == 3}]
+        lappend upper [expr {$a ? "sp1" : "sp2"}] vdd
+        lappend lower [expr {$a ? "sp2" : "sp1"}] vdd
     }
-    lappend s ca vdd ca vdd ca vdd ca vdd vdd
-    set g [concat d [lrepeat 88 pb] d]
-    device ptail sky130_fd_pr__pfet_01v8 p1 $cx $yp1 5 1 90 $s $g vdd bot
+    lappend upper vdd
+    lappend lower ca vdd ca vdd ca vdd ca vdd vdd
+    set g [concat d [lrepeat 44 pb] d]
+    device ptaila sky130_fd_pr__pfet_01v8 p0 $cx $yp0 5 1 46 $upper $g vdd bot
+    device ptailb sky130_fd_pr__pfet_01v8 p1 $cx $yp1 5 1 46 $lower $g vdd bot
 
-    set yb [expr {$yp2 + 2.0}]
-    device XBp sky130_fd_pr__pfet_01v8 p2 126.4 $yb 8 0.15 2 {sp1 sp2 sp1} {bypass_b bypass_b} vdd alt 0
-    rect nwell [expr {$cx - 8.6}] [expr {$yp2 - 3.6}] 127.4 [expr {$yp1 + 3.6}]
+    set yb [expr {$yp2 + 1.5}]
+    device XBp sky130_fd_pr__pfet_01v8 p2 [expr {$cx + 31.9}] $yb 8 0.15 2 {sp1 sp2 sp1} {bypass_b bypass_b} vdd alt 0
+    rect nwell [expr {$cx - 8.6}] [expr {$yp2 - 3.6}] [expr {$cx + 32.9}] $yp1
+    rect nwell [expr {$cx - 30.6}] $yp1 [expr {$cx + 30.6}] $yp0
 
     # TRACKS
     dict set band n1 [dict create vss [expr {$yn1 - 1.8}] pb [expr {$yn1 - 1.2}] \
@@ -354,10 +375,13 @@ proc ota::build {} {
     dict set chan p2 top [dict create pctl [expr {$yp2 + 3.9}] bypass [expr {$yp2 + 4.5}]]
     dict set chan p2 bot [dict create bypass_b [expr {$yp2 - 3.82}]]
     dict set chan p2 top [dict merge [dict get $chan p2 top] \
-        [dict create bypass_b [expr {$yp1 + 3.82}]]]
+        [dict create bypass_b [expr {$yb + 4.32}]]]
     dict set chan p1 bot [dict create pb [expr {$yp2 + 5.1}]]
     dict set band p1 [dict create vdd [expr {$yp1 - 1.1}] sp1 [expr {$yp1 - 0.55}] \
         sp2 $yp1 pb [expr {$yp1 + 0.55}] ca [expr {$yp1 + 1.1}]]
+    dict set chan p0 bot [dict create pb [expr {$yp1 + 3.9}]]
+    dict set band p0 [dict create vdd [expr {$yp0 - 1.1}] sp1 [expr {$yp0 - 0.55}] \
+        sp2 $yp0 pb [expr {$yp0 + 0.55}]]
 
     # SPINES
     set spine [dict create]
