@@ -23,8 +23,9 @@ counter reads that oscillation against a 20 MHz clock, so a tester can read the 
 
 ## Results
 
-All figures come from the schematic: the core is not drawn yet, so nothing here is extracted.
-They come from single-bench runs (`signoff sim CONFIG BENCH --corner C`) and from `make
+The figures in this table come from the schematic, in runs made before the core was drawn. The
+models configuration now simulates the core as extracted from its layout, and of its benches only
+the trim bench at ss has been run on it (see Layout). They come from single-bench runs (`signoff sim CONFIG BENCH --corner C`) and from `make
 crossings`, on the circuit of commit 23cec86, except where the run column names an earlier
 commit, whose circuit differed only in the bias DAC's reference start-up (same unit currents).
 Corners are ss (1.62 V, -40 C, high passives), tt (1.8 V, 27 C) and ff (1.98 V, 85 C, low
@@ -56,6 +57,39 @@ The trim-yield stretch row was not run on this circuit outside CI. The
 integrator gain Vout/V1 is 31 dB at ss and 23 dB at ff (gain bench), below the plan's 40 dB, and
 the PMOS inputs leave saturation at the two-tone peak at ff. These and the other open items stand
 in signoff/pending, and doc/design_review.rst and doc/crossings.rst give the runs behind them.
+
+## Layout
+
+The core is drawn in Magic by layout/biquad_core.tcl from the kit's device generators, with the
+three OTAs of layout/ota.tcl inside it. `make layout` writes build/layout/biquad_core.mag, the
+OTA's and the devices' cells beside it, and one GDS, build/layout/biquad_core.gds. `make picture`
+redraws doc/biquad_core_layout.png from that GDS.
+
+![biquad_core layout](doc/biquad_core_layout.png)
+
+The devices sit in twelve rows on the left, grouped by function, with the p and n halves mirrored
+about each row's middle. Every net of a row has one metal2 band under the row (drains, sources and
+bodies) or over it (gates), and the bands run right into a channel of metal3 trunks, one a net,
+where V1, Vout and OTA2's outputs have an empty track on each side. The OTAs stand in a column
+right of the channel, OTA2 mirrored so that the two V1 nodes leave the OTAs' far edges about
+equally often. The MIM capacitors lie in a row over the OTAs, and both reach their trunks on
+metal4.
+Every PMOS has its own n-well tied to its body net, and the gate-capacitance copies XGp and XGn
+each sit in an isolated p-well in their own deep n-well. The ports are labelled on their trunks.
+
+| item | figure | run |
+|---|---|---|
+| size | 235.8 x 270.9 um (63,866 um2) | signoff run signoff/biquad_core.toml --only drc,lvs |
+| DRC, kit deck and Magic full rules | no errors | same |
+| LVS | match | same |
+| wiring capacitance, V1p / V1n | 394 / 386 fF | signoff extract, capacitance only |
+| wiring capacitance, Voutp / Voutn | 247 / 272 fF | same |
+| cutoff, trimmed, extracted core | 50.01 MHz (code 119) | trim, ss |
+
+The extracted wiring, the OTAs' own included, adds about 390 fF to each V1 node, near a quarter
+of the 1.69 pF there (caps bench, tt, schematic), so the trim at ss settles at code 119 where the
+schematic needed 63. About half of it comes with the OTAs: a scratch extraction of the core
+drawn without them gave 191 / 184 fF at V1. Only ss has been run on the extracted core.
 
 ## Use
 
@@ -100,8 +134,9 @@ Each block's shortest bench at the crossings of the specification's ranges, outs
 The project needs the `signoff` tool, which judges each configuration in signoff/: the
 specification's locked rows in signoff/tafbiquad.toml, and rows of our own in
 signoff/crossings.toml (the trim bench where passives and transistors pull apart) and
-signoff/mismatch.toml (start-up latch and cutoff spread on mismatch samples at ss). Its last line is the verdict, and only SIGNOFF PASS is signed
-off.
+signoff/mismatch.toml (start-up latch and cutoff spread on mismatch samples at ss), and the drawn
+core's DRC, LVS and trimmed cutoff in signoff/biquad_core.toml. Its last line is the verdict, and
+only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints. Rows
 that are not met or not built yet stand there with their figure and reason.
 
