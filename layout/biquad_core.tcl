@@ -88,7 +88,9 @@ set core::devices {
     XMe2  nfet_01v8     2    0.5  1  1  {v1n rc_g outn vss}
 }
 
-# Poly resistors: name, generator, width, length of a bar, bars in series, nets (a b body)
+# Poly resistors: name, generator, width, length of a bar, bars in series, nets (a b body). The
+# kit's generators come in fixed widths; the 0.69 um one draws the 1 um bars, which extract as the
+# plain res_high_po of the schematic.
 set core::resistors {
     XRr   res_high_po_0p69 1    6  1  {rs vss vss}
     XRp   res_high_po_0p69 1    7  1  {v1p sh_rp vss}
@@ -196,10 +198,12 @@ proc core::bounds {boxes} {
     return [list $x1 $y1 $x2 $y2]
 }
 
-proc core::overlaps {one two} {
-    lassign $one a b c d
-    lassign $two e f g h
-    return [expr {$a < $g && $e < $c && $b < $h && $f < $d}]
+proc core::outline {shapes} {
+    set all {}
+    dict for {layer boxes} $shapes {
+        if {$layer ne "checkpaint"} {lappend all {*}$boxes}
+    }
+    return [bounds $all]
 }
 
 # A piece: one generated cell, with its outline and its terminals (net side x y) about its origin.
@@ -209,10 +213,6 @@ proc core::mos {model width length fingers nets} {
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model w $width l $length nf $fingers \
         topc 1 botc 0 viagl 100]
     set shapes [shapes $cell]
-    set all {}
-    dict for {layer boxes} $shapes {
-        if {$layer ne "checkpaint"} {lappend all {*}$boxes}
-    }
     set contacts [dict get $shapes viali]
     set left [lindex [bounds $contacts] 0]
     set ring {}
@@ -244,18 +244,15 @@ proc core::mos {model width length fingers nets} {
     set straps [list [list m1 [expr {$x1 - 0.06}] [expr {$y1 - 0.03}] [expr {$x2 + 0.06}] [expr {$y2 + 0.03}]]]
     lassign [lindex $pads 0] x1 y1 x2 y2
     lappend terminals [list $gate top [expr {($x1 + $x2) / 2}] $y2]
-    return [list $cell [bounds $all] $terminals $straps]
+    return [list $cell [outline $shapes] $terminals $straps]
 }
 
-# Bars in series: joined at the bottom after odd bars and at the top after even ones
+# Bars in series: the first joins the second at the bottom, the second the third at the top, and
+# so on, which leaves both ends on top for an even count
 proc core::resistor {model width length count nets} {
     lassign $nets first last body
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model w $width l $length nx $count viagl 100]
     set shapes [shapes $cell]
-    set all {}
-    dict for {layer boxes} $shapes {
-        if {$layer ne "checkpaint"} {lappend all {*}$boxes}
-    }
     set contacts [dict get $shapes viali]
     set left [lindex [bounds $contacts] 0]
     set ring {}
@@ -291,7 +288,7 @@ proc core::resistor {model width length count nets} {
         lassign [lindex $pads [expr {$index + 1}]] a b c d
         lappend straps [list m1 [expr {$x1 - 0.03}] [expr {max($y1, $b)}] [expr {$c + 0.03}] [expr {min($y2, $d)}]]
     }
-    return [list $cell [bounds $all] $terminals $straps]
+    return [list $cell [outline $shapes] $terminals $straps]
 }
 
 # PLACEMENT
@@ -352,7 +349,7 @@ proc core::spread {nets} {
     return [concat $order $quiet]
 }
 
-# One row from its bottom edge; returns the row's top edge. Bands are recorded for the trunks.
+# One row from its bottom edge; returns its top and right edges. Bands are recorded for the trunks.
 proc core::row {items base} {
     variable band
     variable gap
@@ -384,7 +381,7 @@ proc core::row {items base} {
     load biquad_core
     set x 0
     set top $floor
-    set left {}
+    set ends {}
     set groups {}
     foreach pieces $made {
         if {$deep} {set x [expr {$x + 2.6}]}
@@ -402,13 +399,13 @@ proc core::row {items base} {
             }
             foreach terminal $terminals {
                 lassign $terminal net side tx ty
-                lappend left [list $net $side [expr {$tx + $dx}] [expr {$ty + $dy}]]
+                lappend ends [list $net $side [expr {$tx + $dx}] [expr {$ty + $dy}]]
             }
             set top [expr {max($top, $y2 + $dy)}]
             set x [expr {$x + $x2 - $x1 + $gap}]
         }
         lappend groups [list $start [expr {$x - $gap}]]
-        if {$deep} {set x [expr {$x - $gap + 2.4 + 6.5 + $gap}]}
+        if {$deep} {set x [expr {$x + 8.9}]}   ;# deep n-wells 6.3 um apart
     }
     set right [expr {$x - $gap}]
 
@@ -430,7 +427,7 @@ proc core::row {items base} {
             rect nsc [expr {$tx - 0.085}] [expr {$dy1 + 0.65}] [expr {$tx + 0.085}] [expr {$dy2 - 0.65}]
             rect m1 [expr {$tx - 0.145}] [expr {$dy1 + 0.6}] [expr {$tx + 0.145}] [expr {$dy2 - 0.6}]
             rect mcon [expr {$tx - 0.085}] [expr {$dy1 + 0.66}] [expr {$tx + 0.085}] [expr {$dy2 - 0.66}]
-            lappend left [list vdd bottom $tx [expr {$dy1 + 0.7}]]
+            lappend ends [list vdd bottom $tx [expr {$dy1 + 0.7}]]
             set right [expr {$dx2 + 0.4}]
         }
         set top [expr {$dy2 + 0.4 + $margin}]
@@ -438,7 +435,7 @@ proc core::row {items base} {
 
     # terminals run in metal1 to their band and drop a via
     set ceiling [expr {$top + 1.2}]
-    foreach terminal $left {
+    foreach terminal $ends {
         lassign $terminal net side tx ty
         if {$side eq "bottom"} {
             set y [expr {$base + ([lsearch $below $net] + 0.5) * $band}]
@@ -573,12 +570,7 @@ proc core::otas {x0 y trunkname} {
         XO3 0 {outp outn v1n v1p vn3 cm3 vnref ibias3 vtune_n vtune_p vdd vss vss}
     }
     set ports {inp inn outp outn vn cm_in vnref ibias vtune_n vtune_p vdd vss bypass}
-    set shapes [shapes ota]
-    set all {}
-    dict for {layer boxes} $shapes {
-        if {$layer ne "checkpaint"} {lappend all {*}$boxes}
-    }
-    lassign [bounds $all] left bottom right top
+    lassign [outline [shapes ota]] left bottom right top
 
     # pins from the labels of ota.mag
     set pins [dict create]
