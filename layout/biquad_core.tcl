@@ -653,24 +653,17 @@ proc core::otas {x0 y trunkname} {
     return $y
 }
 
-# Whether a metal4 bar would clear the bars of other nets
-proc core::free {net y x1 x2} {
+# A metal4 bar from a trunk, with its via. Bars of two nets must not meet.
+proc core::bar {net y x1 x2} {
     variable hooks
     set low [expr {min($x1, $x2) - 0.2}]
     set high [expr {max($x1, $x2) + 0.2}]
     foreach hook $hooks {
         lassign $hook other y0 a b
-        if {$other ne $net && abs($y - $y0) < 0.75 && $low < $b && $a < $high} {return 0}
+        if {$other ne $net && abs($y - $y0) < 0.75 && $low < $b && $a < $high} {
+            error "the metal4 bars of $net and $other meet at y $y"
+        }
     }
-    return 1
-}
-
-# A metal4 bar from a trunk, with its via
-proc core::bar {net y x1 x2} {
-    variable hooks
-    set low [expr {min($x1, $x2) - 0.2}]
-    set high [expr {max($x1, $x2) + 0.2}]
-    if {![free $net $y $x1 $x2]} {error "a metal4 bar of $net crosses another at y $y"}
     lappend hooks [list $net $y $low $high]
     rect m4 $low [expr {$y - 0.2}] $high [expr {$y + 0.2}]
     via 3 $x1 $y
