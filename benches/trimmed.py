@@ -25,12 +25,15 @@ def environment(name):
     return value
 
 
-def compose(deck, run_dir, stem, params):
-    """The deck with the corner's header and netlist, absolute includes and the given params."""
+def compose(deck, run_dir, stem, params, drop=None):
+    """The deck with the corner's header and netlist, absolute includes and the given params.
+    Lines that hold the text drop are left out."""
     lines = (ROOT / "benches" / deck).read_text().splitlines()
     out = [lines[0], f".include {environment('SIGNOFF_HEADER')}",
            f".include {environment('SIGNOFF_NETLIST')}"]
     for line in lines[1:]:
+        if drop and drop in line:
+            continue
         include = re.match(r"\.include\s+(\S+)", line, re.IGNORECASE)
         if include and not os.path.isabs(include.group(1)):
             line = f".include {ROOT / include.group(1)}"
@@ -44,8 +47,8 @@ def compose(deck, run_dir, stem, params):
     return path
 
 
-def simulate(deck, run_dir, stem, **params):
-    path = compose(deck, run_dir, stem, params)
+def simulate(deck, run_dir, stem, drop=None, **params):
+    path = compose(deck, run_dir, stem, params, drop)
     log = run_dir / f"{stem}.log"
     with open(log, "w") as handle:
         status = subprocess.run(["ngspice", "-b", path.name], cwd=run_dir, stdout=handle,
@@ -119,12 +122,23 @@ def im3_bench(run_dir, code, trim):
     freq, response = trim.response[code]
     # 150 mV peak differential output for each tone, from the passband gain at 10 MHz
     amplitude = 0.15 / gain_at(freq, response, 10.5e6)
-    simulate("im3.sp", run_dir, "im3", code=code, amp=f"{amplitude:.6e}")
+    # The saturation margins probe the OTAs' devices by name, which an extracted core has lost.
+    named = core_has_otas(Path(environment("SIGNOFF_NETLIST")).read_text())
+    simulate("im3.sp", run_dir, "im3", drop=None if named else "@m.", code=code, amp=f"{amplitude:.6e}")
     t, (vout,) = wrdata.columns(run_dir / "im3.txt", 1)
     emit("im3_dbc", spectrum.im3_dbc(t, vout, 10e6, 11e6, 1e-6))
     emit("tone_mv", np.min(spectrum.tone_amplitudes(t, vout, [10e6, 11e6], 1e-6)) * 1e3)
-    for name, value in saturation_margins(run_dir, 1e-6).items():
-        emit(name, value)
+    if named:
+        for name, value in saturation_margins(run_dir, 1e-6).items():
+            emit(name, value)
+
+
+def core_has_otas(netlist):
+    """Whether the netlist's biquad_core instantiates the ota subcircuit, as the schematic does."""
+    body = re.search(r"^\.subckt\s+biquad_core\b(.*?)^\.ends", netlist, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not body:
+        raise MeasureError("the netlist has no biquad_core")
+    return re.search(r"^x\S*\s.*\sota\s*$", body.group(1), re.IGNORECASE | re.MULTILINE) is not None
 
 
 GROUPS = {"nin": ("xmn1", "xmn2"), "pin": ("xmp1", "xmp2"), "ntail": ("xmtn1", "xmtn2"),

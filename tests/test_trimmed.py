@@ -106,3 +106,44 @@ def test_margin_record_ending_before_the_window_fails(tmp_path):
     write_margins(tmp_path, {})
     with pytest.raises(MeasureError):
         trimmed.saturation_margins(tmp_path, 3e-6)
+
+
+SCHEMATIC_CORE = """.subckt biquad_core v1p v1n outp outn vdd vss
+XO1 v1p v1n outp outn vn1 cm1 vnref ibias1 vtune_n vtune_p vdd vss vss ota
+XC1p v1p vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+.ends biquad_core
+.subckt ota inp inn outp outn vn cm_in vnref ibias vtune_n vtune_p vdd vss bypass
+.ends ota
+"""
+
+EXTRACTED_CORE = """* biquad_core, extracted by Magic
+.subckt biquad_core v1p v1n outp outn vdd vss
+X0 xo1_sn1 v1p outn xo1_sn1 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
+C0 v1p vss 1.2e-15
+.ends
+.subckt ota inp inn outp outn vn cm_in vnref ibias vtune_n vtune_p vdd vss bypass
+.ends ota
+"""
+
+
+def test_core_with_ota_instances_is_probed_by_name():
+    assert trimmed.core_has_otas(SCHEMATIC_CORE)
+
+
+def test_extracted_core_is_not_probed_even_beside_the_ota_schematic():
+    assert not trimmed.core_has_otas(EXTRACTED_CORE)
+
+
+def test_netlist_without_the_core_fails():
+    with pytest.raises(MeasureError):
+        trimmed.core_has_otas(".subckt ota a b\n.ends ota\n")
+
+
+def test_compose_leaves_out_the_dropped_lines(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    kept = trimmed.compose("im3.sp", tmp_path, "im3", {"code": 7}, drop="@m.").read_text()
+    full = trimmed.compose("im3.sp", tmp_path, "full", {"code": 7}).read_text()
+    assert "@m." not in kept and "@m." in full
+    assert ".param code=7" in kept
+    assert "wrdata im3.txt vout" in kept
