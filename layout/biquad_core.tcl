@@ -128,16 +128,10 @@ set core::rows {
 # Trunk order, left to right, in pairs where the circuit is symmetric. Each | leaves one pitch
 # empty, to keep the capacitors' nodes apart.
 set core::trunks {
-    vss | xg1 v1p d1 | vdd | d2 v1n xg2 | outp | outn | o2p | o2n | sh_rp sh_rn vn1 vn3 rc_f1
+    vss | v1p | v1n | vdd | outp | outn | o2p | o2n | d1 d2 xg1 xg2 sh_rp sh_rn vn1 vn3 rc_f1
     rc_f3 rc_d1 rc_d3 rc_ct rc_pb rc_g rc_x test_en ten tenb ibias1 ibias2 ibias3 qd pg ng rs ishunt
     cm1 cm2 cm3 vnref vtune_n vtune_p
 }
-
-# Trunks drawn the whole length of a V1 trunk beside it. In test mode OTA2's own wiring bridges
-# V1p and V1n through its outputs; the bridge dummy's nodes (d1, d2) bridge them in filter mode
-# and the gate-capacitance copies' nodes (xg1, xg2) load them in filter mode only, so their
-# coupling to V1 along the channel restores C1's balance between the modes.
-set core::beside {d1 v1p xg1 v1p d2 v1n xg2 v1n}
 
 # GEOMETRY
 proc core::um {value} {
@@ -547,10 +541,6 @@ proc draw_biquad_core {{outdir .}} {
     # trunks, each labelled at its top if it is a port
     set ports {v1p v1n outp outn vn1 vn3 cm1 cm2 cm3 ibias1 ibias2 ibias3 ishunt vtune_n vtune_p
         vnref test_en vdd vss}
-    foreach {net partner} $core::beside {
-        core::add $net [lindex $core::reach($partner) 0]
-        core::add $net [lindex $core::reach($partner) 1]
-    }
     foreach net $core::trunks {
         if {![info exists core::reach($net)]} continue
         lassign $core::reach($net) low high
