@@ -446,6 +446,26 @@ Slow operating points at ss after the DAC start-up
   DC is the next step; nodesets and a larger itl1 gave uncertain gains of up to 45% in scratch
   runs on a loaded machine.
 
+C1 between the modes after extraction
+-------------------------------------
+
+- **Seen:** on the drawn core the caps bench (code 64) reads C1 4.30%, 0.22% and -0.11% higher in
+  test mode than in filter mode at ss, tt and ff, against 1.20%, -1.03% and -0.72% on the
+  schematic. ss now stands 4.1 points from tt, where the count factor is taken, against 2.2 on
+  the schematic, so the count error at ss can grow by about 2 points.
+- **Cause:** the extraction couples V1p to o2n by 22 fF and V1n to o2p by 16 fF, mostly in OTA2's
+  own wiring from each input to the opposite output. Both bridge V1p and V1n in test mode only,
+  where the straight switches tie o2p to V1p and o2n to V1n, and the bridge dummy was sized for
+  the devices' overlaps alone. The effect is largest at ss, -40 C, where the switches are slowest.
+- **Attempt 1:** the trunks of the bridge dummy's nodes (d1, d2) and of the gate-capacitance
+  copies' nodes (xg1, xg2) ran the length of the V1 trunks beside them, adding about 26 fF of
+  filter-mode bridging and 33 fF of filter-mode load a side. The change became 0.52%, -3.50% and
+  -3.84% at ss, tt and ff: every corner moved by about -3.8 points and the spread stayed, so the
+  trunks were taken back.
+- **Status:** not fixed. A passive coupling moves every corner alike, so the part that grows at
+  ss has to come from the circuit (the bridge dummy or the crossing switches), on the extracted
+  core.
+
 Measurement code
 ----------------
 
