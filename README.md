@@ -85,11 +85,13 @@ each sit in an isolated p-well in their own deep n-well. The ports are labelled 
 | wiring capacitance, V1p / V1n | 394 / 386 fF | signoff extract, capacitance only |
 | wiring capacitance, Voutp / Voutn | 247 / 272 fF | same |
 | cutoff, trimmed, extracted core | 50.01 MHz (code 119) | trim, ss |
+| C1 change from filter to test mode | +4.30%, +0.22%, -0.11% at ss, tt, ff (schematic +1.20%, -1.03%, -0.72%) | caps, code 64 |
 
 The extracted wiring, the OTAs' own included, adds about 390 fF to each V1 node, near a quarter
 of the 1.69 pF there (caps bench, tt, schematic), so the trim at ss settles at code 119 where the
 schematic needed 63. About half of it comes with the OTAs: a scratch extraction of the core
-drawn without them gave 191 / 184 fF at V1. Only ss has been run on the extracted core.
+drawn without them gave 191 / 184 fF at V1. Only ss has been run on the extracted core with the
+trim bench. The larger change of C1 between the modes at ss is in the failures document.
 
 ## Use
 
