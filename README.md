@@ -25,7 +25,7 @@ counter reads that oscillation against a 20 MHz clock, so a tester can read the 
 
 The figures in this table come from the schematic, in runs made before the core was drawn. The
 models configuration now simulates the core as extracted from its layout, and of its benches only
-the trim bench at ss has been run on it (see Layout). They come from single-bench runs (`signoff sim CONFIG BENCH --corner C`) and from `make
+the trim bench at ss and the caps bench have been run on it (see Layout). They come from single-bench runs (`signoff sim CONFIG BENCH --corner C`) and from `make
 crossings`, on the circuit of commit 23cec86, except where the run column names an earlier
 commit, whose circuit differed only in the bias DAC's reference start-up (same unit currents).
 Corners are ss (1.62 V, -40 C, high passives), tt (1.8 V, 27 C) and ff (1.98 V, 85 C, low
