@@ -101,11 +101,11 @@ set core::resistors {
 
 # MIM capacitors from the top down: name, side, nets (top plate, bottom plate)
 set core::capacitors {
-    XC2p 22.8 {outp vss}
+    XC2p 19.9 {outp vss}
     XC1p 12   {v1p vss}
     XCf  14   {rc_f1 rc_f3}
     XC1n 12   {v1n vss}
-    XC2n 22.8 {outn vss}
+    XC2n 19.9 {outn vss}
 }
 
 # Rows from the bottom up; a name takes all copies of a device, name.k one copy. In a dnwell row
