@@ -60,7 +60,7 @@ clean:
 # the other benches are added to a copy of it under build/. The two configurations run side by
 # side, each corner after the other, because a run empties its bench's folder. Results go to
 # build/crossings/summary.txt and are recorded in doc/crossings.rst.
-CROSSING_BENCHES := trim gain im3 startup testmode
+CROSSING_BENCHES := trim gain im3 startup testmode startmargin
 
 crossings: build
 	rm -rf build/crossings

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError, emit, run_cli, wrdata  # noqa: E402
-from measure import count_factor, counter, cutoff, oscillation, spectrum  # noqa: E402
+from measure import count_factor, counter, cutoff, oscillation, spectrum, startmargin  # noqa: E402
 
 TARGET_HZ = 50e6
 CODES = 256
@@ -186,9 +186,19 @@ def testmode_bench(run_dir, code, trim, noise_pa_rthz):
 T_ON = 0.5e-6
 
 
+def startmargin_bench(run_dir, code, trim):
+    simulate("startmargin.sp", run_dir, "startmargin", code=code)
+    margin, crossing_hz, gm = startmargin.from_runs(run_dir)
+    emit("margin", margin)
+    emit("crossing_mhz", crossing_hz / 1e6)
+    emit("gm2_us", abs(gm) * 1e6)
+    emit("gm2_deg", np.degrees(np.angle(gm)))
+
+
 def main():
     parser = argparse.ArgumentParser(prog="python3 benches/trimmed.py")
-    parser.add_argument("bench", choices=["filter", "noise", "im3", "gain", "testmode"])
+    parser.add_argument("bench", choices=["filter", "noise", "im3", "gain", "testmode",
+                                          "startmargin"])
     parser.add_argument("--noise-pa-rthz", type=float, default=10.0,
                         help="input noise density that sizes the test-mode start current")
     args = parser.parse_args()
@@ -205,6 +215,8 @@ def main():
         im3_bench(run_dir, code, trim)
     elif args.bench == "gain":
         gain_bench(run_dir, code, trim)
+    elif args.bench == "startmargin":
+        startmargin_bench(run_dir, code, trim)
     else:
         testmode_bench(run_dir, code, trim, args.noise_pa_rthz)
 

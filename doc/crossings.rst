@@ -13,10 +13,16 @@ blocks as follows:
 - gain: the OTA, Vout/V1 at 10 kHz in filter and test mode;
 - im3: the OTAs' linear range and saturation margins at the highest trimmed code of each corner;
 - startup: the recovery circuit and the DAC's start-up, from the ramp and both forced latches;
-- testmode: the shunt, OTA2's test-mode bias, the comparator and the counter.
+- testmode: the shunt, OTA2's test-mode bias, the comparator and the counter;
+- startmargin: OTA2's test-mode bias and the shunt against every loss at V1 and Vout, at small
+  signal.
 
 The trim bench also runs in CI at ss_low, ff_high and ff_high_lv (ff, 85 C, 1.62 V, high
 passives), as rows of signoff/crossings.toml.
+
+The startmargin bench joined the list after the run below. Its figures at ss_low, ff_high and
+ff_high_lv (1.31, 1.25 and 1.16 against 1.4) were taken one corner at a time through a copy of
+signoff/crossings.toml with the bench added, and are recorded in the failures document.
 
 Results
 -------

@@ -60,8 +60,8 @@ Findings
        Gm2'/1.6, start margin budget of 1.4.
      - testmode bench (osc_start, count_error) at every corner; caps bench for the negative and
        shunt conductance at V1.
-     - met for osc_start: 499, 299 and 328 ns at ss, tt and ff. Margins of 1.59, 1.60
-       and 1.44 at V1 with Vout held, without the lead's damping, which is not yet measured.
+     - met for osc_start: 499, 299 and 328 ns at ss, tt and ff. The margin with Vout live is
+       1.33, 1.34 and 1.23 (D3), against 1.59, 1.60 and 1.44 at V1 with Vout held.
    * - R6
      - A triode shunt cannot be biased at ss.
      - medium
@@ -217,8 +217,8 @@ Findings
      - critical
      - OTA2's triodes bypassed in test mode, a linear poly shunt near Gm2'/1.6.
      - testmode bench (v1_amp_mv) at every corner.
-     - open: start margins of 1.44 to 1.60 at V1 without the lead's damping, but V1 swings 163 mV
-       at tt against a third of OTA1's range (about 100 mV).
+     - open: start margins of 1.23 to 1.34 at ss, tt and ff with Vout live (D3), and V1 swings
+       163 mV at tt against a third of OTA1's range (about 100 mV).
    * - P2
      - OTA2's overlaps bridge V1 in test mode and the series switches add a Ron term.
      - high
@@ -284,8 +284,12 @@ reported.
        Vout, the lead's damping at its budget and the low-res corner gives 1.13 to 1.32 by hand.
      - medium
      - More test-mode Gm from OTA2 with a slow level loop on the shunt.
-     - an AC run in test mode at the trimmed code with Vout live, at ss, tt and ff.
-     - open: not yet run. osc_start is met at ss, tt and ff (testmode bench).
+     - startmargin bench (row start_margin, own row in signoff/tafbiquad.toml) at ss, tt and ff;
+       at ss_low, ff_high and ff_high_lv through a scratch copy of signoff/crossings.toml.
+     - open: 1.33, 1.34 and 1.23 at ss, tt and ff and 1.31, 1.25 and 1.16 at the crossings, with
+       Vout live (startmargin bench, schematic). More Gm met 1.4 but raised the count error at ff
+       to 4.5% or more, with and without a first level loop (doc/failures.rst, Test-mode start
+       margin with Vout live). Listed in signoff/pending.
 
 Headroom windows
 ----------------

@@ -260,6 +260,47 @@ Test mode at the corners
   ff still lies 3.9% under tt, from the way OTA2's lag fades as the oscillation limits. The
   amplitude at V1 is above a third of OTA1's range (0.30 V in the design review, P1) at tt.
 
+Test-mode start margin with Vout live
+-------------------------------------
+
+- **Seen:** the startmargin bench (AC in test mode at the trimmed code, Vout live) reads 1.33,
+  1.34 and 1.23 at ss, tt and ff (codes 63, 101 and 140), and 1.31, 1.25 and 1.16 at ss_low,
+  ff_high and ff_high_lv (a scratch copy of signoff/crossings.toml with the bench added), against
+  1.4. The poles cross at 40.8 to 42.8 MHz. The earlier figures of 1.44 to 1.60 held Vout.
+- **Bench:** the deck drives a unit differential AC current into V1 and then into OTA2's output
+  ahead of the crossing gates, and the two-port's non-reciprocal part is OTA2's transadmittance g.
+  Scaling g by k and solving det Y = 0 on the jw axis gives the critical k, and the margin is 1/k.
+  On an LC tank behind an ideal stage and switch (tests/cases) it returns the hand answer, 1.935,
+  within 0.1%.
+- **Cause:** at the crossing OTA2 gives 294, 326 and 366 uS (differential) at ss, tt and ff and
+  the loss is 217, 243 and 294 uS. Its own output conductance is 11 uS of that at ss and 39 uS at
+  ff, where each PMOS input has 74 uS of gds, because its Vsd equals its VSG. Without that term
+  g over the remaining loss is 1.43 at ss and 1.44 at ff, so the shunt's budget of 1.6 left too
+  little for the loss at Vout, the lead and OTA2's own output.
+- **Attempt 1:** OTA2's test-mode diode XMq from W 380 to 270, so the tail takes 0.41 of the bias
+  node instead of 0.30. The margin became 1.72, 1.73 and 1.57 at ss, tt and ff and 1.69, 1.60 and
+  1.48 at the crossings. With the count factor taken again at tt, fosc/fc read 0.869, 0.863 and
+  0.809 at ss, tt and ff with 222, 275 and 243 mV at V1, and the count error at ff rose from 3.6%
+  to 7.1% (testmode bench). osc_start fell to 376, 235 and 229 ns, and pm_v1_test read 53.1, 55.7
+  and 60.5 deg at ss, tt and ff (cmloop bench, 53.1 deg at ss before).
+- **Attempt 2:** XMq at W 290. The margin at ff_high_lv was 1.41, fosc/fc 0.864 at tt and 0.814
+  at ff with 251 and 221 mV, so the count at ff stayed about 6% low.
+- **Attempt 3:** attempt 1 with a level loop. Peak followers on V1 and on the shunt's midpoints,
+  each held by 1 pF and 1 uA, drive a PMOS pair whose excess current over a dead zone is
+  mirrored 40 times out of OTA2's bias node. The dead zone keeps the margin at zero amplitude
+  (1.48 at ff_high_lv), but the followers give only about 30 mV for 190 mV at V1, so V1 settled at
+  198 mV at tt and 193 mV at ff. fosc/fc read 0.860 and 0.819 and the count error at ff was 4.5%
+  against a factor taken again at tt (testmode bench). The followers also loaded V1 in filter
+  mode, which moved the trimmed code at ff_high_lv from 202 to 210.
+- **What the attempts show:** the count error follows the amplitude at V1. As the oscillation
+  grows, fosc/fc rises at tt (OTA2's lag fades) and falls at ff (OTA1 and OTA3 compress, headroom
+  window 2). More margin with the present limiter means more amplitude, so the margin and
+  count_error cannot both hold without a level loop that holds V1 near 100 mV at every corner.
+- **Status:** the circuit stays as it was (XMq at W 380, no level loop) and start_margin stands in
+  signoff/pending with 1.16 at ff_high_lv as the worst figure. A level loop needs a detector with
+  more gain than the follower pair, for example a rectifying pair in weak inversion compared against
+  a replica, and a dead zone that holds under mismatch.
+
 IM3 at ss
 ---------
 
