@@ -117,8 +117,9 @@ XRec v1p v1n outp outn vn1 vn3 ibias1 vdd vss recovery
 * bench, tt, code 64). The gate-capacitance copy fixed C1 near 1.7 pF, so C2 went from 24.4 to 22.8 um
 * to put code 64 at 49.8 MHz at tt, with a Q a little above Butterworth (0.4 dB peak).
 * The drawn core's wiring adds about 390 fF at each V1 node and 250 fF at each Vout node (extracted,
-* capacitance only), which put the middle code at 44.2 MHz at tt. C1's MIM gives back what it can
-* and C2's MIM a little less than its share, so Q rises by only about 2%.
+* capacitance only), which put the middle code at 44.2 MHz at tt. C2's MIM gives back its 250 fF.
+* C1's stays at 12 um: the two common-mode loops in test mode need its capacitance to ground, and
+* at 2 um the V1 loop fell to 35 deg at ss (cmloop, extracted core).
 XC1p v1p vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XC1n v1n vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XC2p outp vss sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9
