@@ -19,6 +19,8 @@ cells:
 
 # LAYOUT
 # The core and its OTAs are drawn by Magic in batch into build/layout, as .mag files and one GDS.
+# The configurations simulate Magic's extraction with each device's fingers joined again
+# (layout/merge_fingers.py), because one device a finger made the transients eight times slower.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
@@ -28,6 +30,9 @@ layout:
 	$(MAGIC) layout/build.tcl </dev/null >build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
 	@if grep -q "^Error" build/layout.log; then grep "^Error" build/layout.log; exit 1; fi
 	test -s build/layout/biquad_core.gds
+	rm -rf build/extracted
+	signoff extract layout/extract.toml biquad_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/biquad_core.spice build/extracted/biquad_core_merged.spice
 
 # doc/biquad_core_layout.png is drawn from the GDS by KLayout and committed.
 picture: layout

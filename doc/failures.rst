@@ -415,7 +415,9 @@ Cutoff mismatch
   area (20 by 1 um) gave 1.67%, and the triode halves at four times the area with the same W/L
   (6.4 by 2 and 11.2 by 2 um) gave 1.60% (fcmatch, ss, 30 samples, schematic each). Neither meets
   1.5%, and the triodes at L 2 would leave the DAC's replica segments at L 1, so neither was kept.
-- **Status:** 1.725% against 1.5%, pending after three attempts.
+- **Status on the drawn core:** 1.33% at code 79, where the trim search lands at ss on the
+  extracted core (fcmatch, ss, 30 samples, extracted core), so the row is met there. The
+  schematic's 1.725% at code 63 stays as the record of the three attempts.
 
 Bias DAC reference slow after power-up
 --------------------------------------
@@ -515,6 +517,32 @@ C1 between the modes after extraction
 - **Status:** not fixed. A passive coupling moves every corner alike, so the part that grows at
   ss has to come from the circuit (the bridge dummy or the crossing switches), on the extracted
   core.
+
+Trim range after extraction
+---------------------------
+
+- **Seen:** on the first drawn core the wiring added about 390 fF at each V1 node and 250 fF at
+  each Vout node (extracted, capacitance only). The middle code fell to 44.2 MHz at tt against the
+  centre row's 45 MHz, ss trimmed at code 119 against 63 on the schematic, and at ff_high_lv even
+  code 255 gave only 42.7 MHz (trim bench, extracted core, tt and a copy of the crossings
+  configuration with the core's layout).
+- **Attempt 1:** C1's MIM at 4 um and C2's at 20.5 um. The middle code came back to 50.0 MHz at tt,
+  but ff_high_lv still reached only 48.4 MHz at code 255.
+- **Attempt 2:** four DAC units a code above code 128 instead of three. ff_high_lv moved only from
+  48.4 to 48.8 MHz, because the top of the range there is set by the tune voltages' headroom at
+  1.62 V and 85 C, not by the DAC current. Reverted.
+- **Attempt 3:** C1's MIM at 2 um and C2's at 19.9 um reached 49.9 MHz at ff_high_lv, but the V1
+  common-mode loop in test mode fell to 34.8 deg at ss and 42.9 deg at tt, and the Vout loop in
+  test mode to 52.7 deg at ss (cmloop, extracted core). The wiring at V1 couples mostly to other
+  nets, so it does not stand in for the MIM's capacitance to ground. A larger capacitance on vn1
+  and vn3 made the loops worse (18 deg at 300 fF).
+- **Kept:** C1's MIM at 12 um and C2's at 19.9 um, which gives back only the Vout wiring. At ss the
+  V1 loop in test mode reads 50.4 deg and the Vout loop 58.7 deg, the middle code gives 49.6 MHz
+  at tt, ss trims at code 79, and ff_high_lv reaches 47.99 MHz at code 255 (cmloop and trim,
+  extracted core).
+- **Status:** every cutoff row is met, but ff_high_lv sits at the top code 0.5 MHz inside the
+  window, with no room for mismatch, and the V1 loop in test mode has 0.4 deg to spare at ss. The
+  V1 wiring (about half of it inside the OTAs) is the next thing to cut.
 
 Measurement code
 ----------------
