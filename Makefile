@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build cells layout picture test signoff unit typical count-factor crossings clean
+.PHONY: all build cells layout draw picture test signoff unit typical count-factor crossings clean
 
 all: build
 
@@ -24,15 +24,17 @@ cells:
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-layout:
+layout: draw
+	rm -rf build/extracted
+	signoff extract layout/extract.toml biquad_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/biquad_core.spice build/extracted/biquad_core_merged.spice
+
+draw:
 	rm -rf build/layout
 	mkdir -p build
 	$(MAGIC) layout/build.tcl </dev/null >build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
 	@if grep -q "^Error" build/layout.log; then grep "^Error" build/layout.log; exit 1; fi
 	test -s build/layout/biquad_core.gds
-	rm -rf build/extracted
-	signoff extract layout/extract.toml biquad_core
-	$(PYTHON) layout/merge_fingers.py build/extracted/biquad_core.spice build/extracted/biquad_core_merged.spice
 
 # doc/biquad_core_layout.png is drawn from the GDS by KLayout and committed.
 picture: layout

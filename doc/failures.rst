@@ -415,9 +415,10 @@ Cutoff mismatch
   area (20 by 1 um) gave 1.67%, and the triode halves at four times the area with the same W/L
   (6.4 by 2 and 11.2 by 2 um) gave 1.60% (fcmatch, ss, 30 samples, schematic each). Neither meets
   1.5%, and the triodes at L 2 would leave the DAC's replica segments at L 1, so neither was kept.
-- **Status on the drawn core:** 1.33% at code 79, where the trim search lands at ss on the
-  extracted core (fcmatch, ss, 30 samples, extracted core), so the row is met there. The
-  schematic's 1.725% at code 63 stays as the record of the three attempts.
+- **Status on the drawn core:** 1.79% at code 79, where the trim search lands at ss on the
+  extracted core (fcmatch, ss, 30 samples, CI run of 14fad74). A single run on Magic's netlist
+  with one device a finger gave 1.33%, because each finger then draws its own mismatch; the
+  joined netlist draws it as the schematic does. Pending after three attempts.
 
 Bias DAC reference slow after power-up
 --------------------------------------
