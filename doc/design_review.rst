@@ -543,3 +543,15 @@ because OTA1 and OTA3 now compress later and V1 swings 220 mV at tt instead of 1
 a factor fixed again at tt, these ratios would put the count about 1.5% high at ss and 6.4% low at
 ff. The circuit therefore stays at 60 uA until the loop at V1 in test mode has margin for the larger
 tails, and im3 stays pending.
+
+The drawn core
+--------------
+
+The first extraction moved three things that the schematic had not shown. The V1 and Vout wiring
+(about 390 and 250 fF a node) pulled the middle code to 44.2 MHz at tt and left ff_high_lv short
+of 50 MHz at the top code. Giving that capacitance back from the MIMs is limited by the
+common-mode loops in test mode, which need C1's capacitance to ground, so the V1 loop in test mode
+now reads 49.99 deg at ss (CI run of 14fad74, pending). OTA2's wiring bridges V1p and V1n in test
+mode, so C1 changes by 4.3% between the modes at ss on the first drawn core. Magic's one device a
+finger made the transients eight times slower, which the joined netlist removes. The failures
+document records the sizes tried.

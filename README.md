@@ -23,40 +23,40 @@ counter reads that oscillation against a 20 MHz clock, so a tester can read the 
 
 ## Results
 
-The figures in this table come from the schematic, in runs made before the core was drawn. The
-models configuration now simulates the core as extracted from its layout, and of its benches only
-the trim bench at ss and the caps bench have been run on it (see Layout). They come from single-bench runs (`signoff sim CONFIG BENCH --corner C`) and from `make
-crossings`, on the circuit of commit 23cec86, except where the run column names an earlier
-commit, whose circuit differed only in the bias DAC's reference start-up (same unit currents).
-Corners are ss (1.62 V, -40 C, high passives), tt (1.8 V, 27 C) and ff (1.98 V, 85 C, low
-passives). Two figures come from the CI run of a clean clone of 1dd09ae, whose mismatch
-configuration finished; its crossings configuration failed on a trim time-out at ss_low, which
-c863344 raises, and no complete CI run of this circuit has been made yet.
+Every figure below comes from the CI run of a clean clone of 14fad74 (`.ci/run`, 28 minutes on 8
+cores), with the core simulated as extracted from its layout (capacitance only) and the bias DAC
+and comparator from their schematics. Corners are ss (1.62 V, -40 C, high passives), tt (1.8 V,
+27 C) and ff (1.98 V, 85 C, low passives); the crossings ss_low, ff_high and ff_high_lv are the
+corners of signoff/crossings.toml. The rows that miss stand in signoff/pending with their reasons.
+That run failed as a whole: the core's own configuration judged its row against the undrawn DAC
+and its planted MIM fault stopped in the build, and the pending list did not yet name the misses
+below. 98ed3f0 changes those three things and nothing in the circuit.
 
-| row | limit | figure | where | run | status |
+| row | limit | ss | tt | ff | status |
 |---|---|---|---|---|---|
-| cutoff, trimmed | 47.5 to 52.5 MHz | 49.96 / 49.93 MHz (codes 63, 101) | ss / tt | trim | met |
-| cutoff, trimmed, crossings | 47.5 to 52.5 MHz | 50.04, 49.94, 50.01 MHz (codes 36, 173, 203) | ss_low, ff_high, ff_high_lv | trim, crossings | met |
-| largest trim step | at most 4% | 1.76% | ff_high | trim, crossings | met |
-| cutoff at code 128 | 45 to 55 MHz | 53.74 MHz | tt | trim | met |
-| function (150 MHz against 5 MHz) | at least 15 dB | 20.7 dB | ss | filter, 3f63b31 | met |
-| input noise at 10 MHz | at most 10 pA/rtHz | 8.30 pA/rtHz | ff | noise, 3f63b31 | met |
-| IM3, two tones of 150 mV | at most -40 dBc | -33.5 dBc (code 63); -39.8 at ff_high | ss | im3, crossings | missed, pending |
-| power, filter mode | at most 1.8 mW | 1.14 mW | tt | power | met |
-| phase margin, V1 loop, filter / test | at least 50 deg | 76.8 / 52.9 deg | ss | cmloop, 3f63b31 | met |
-| phase margin, Vout loop, filter / test | at least 50 deg | 75.7 / 76.1 deg | tt | cmloop, 3f63b31 | met |
-| powerup | at most 2 us | 1.07 us | ff at 1.62 V | startup, crossings | met |
-| count error | at most 3% | 3.55% (2.26% at ss; 4.7% at ff at 1.62 V) | ff | testmode | missed at ff, pending |
-| oscillation start | at most 1000 ns | 448 ns (305 ns at ff) | ss | testmode, crossings | met |
-| offset sigma, code 0 / code 255 | at most 6 mV | 4.63 / 2.24 mV | ss, 30 samples | offset | met |
-| latch-free power-up (own row) | split at most 200 mV | 140 mV, 250 samples | ss | latch, CI run of 1dd09ae | met |
-| cutoff spread at a fixed code (own row) | at most 1.5% | 1.73% | ss, 30 samples | fcmatch, CI run of 1dd09ae | missed, pending |
-| model cutoff, logic bench, reset test, flow | | not built | | | pending |
+| cutoff, trimmed | 47.5 to 52.5 MHz | 50.02 | 49.94 | 50.09 | met |
+| largest trim step | at most 4% | 1.24% | 1.40% | 1.72% | met |
+| cutoff at code 128 | 45 to 55 MHz | | 49.59 | | met |
+| function (150 MHz against 5 MHz) | at least 15 dB | 21.1 | 21.8 | 21.8 | met |
+| input noise at 10 MHz | at most 10 pA/rtHz | 6.94 | 7.69 | 8.20 | met |
+| IM3, two tones of 150 mV | at most -40 dBc | -32.3 | -38.0 | -41.5 | missed, pending |
+| offset sigma, code 0 / 255 (30 samples) | at most 6 mV | 4.25 / 1.82 | | | met |
+| power, filter mode | at most 1.8 mW | | 1.14 | | met |
+| phase margin, V1 loop, filter / test | at least 50 deg | 76.3 / 49.99 | 73.8 / 56.1 | 79.1 / 64.6 | test mode at ss missed, pending |
+| phase margin, Vout loop, filter / test | at least 50 deg | 71.9 / 58.5 | 70.8 / 66.8 | 74.3 / 74.6 | met |
+| powerup | at most 2 us | 0.88 | 0.80 | 0.76 | met |
+| count error | at most 3% | 1.03% | 0.08% | 2.89% | met |
+| oscillation start | at most 1000 ns | 785 | 405 | 449 | met |
+| trim yield (500 samples) | at least 0.97 | 1.0 | | | met |
+| start margin (own row) | at least 1.4 | 1.17 | 1.21 | 1.13 | missed, pending |
+| cutoff at the crossings (own row) | 47.5 to 52.5 MHz | ss_low 49.90 | ff_high 49.99 | ff_high_lv 48.09 (code 255) | met |
+| latch-free power-up, 250 samples (own row) | split at most 200 mV | 119 mV worst | | | met |
+| cutoff spread at code 79, 30 samples (own row) | at most 1.5% | 1.79% | | | missed, pending |
+| model cutoff, logic bench, reset test, flow | | | | | not built, pending |
 
-The trim-yield stretch row was not run on this circuit outside CI. The
-integrator gain Vout/V1 is 31 dB at ss and 23 dB at ff (gain bench), below the plan's 40 dB, and
-the PMOS inputs leave saturation at the two-tone peak at ff. These and the other open items stand
-in signoff/pending, and doc/design_review.rst and doc/crossings.rst give the runs behind them.
+The core's own row, core_cutoff, read 49.94, 50.02 and 50.09 MHz in that run (the trim bench's
+cutoff above). The crossings' figures for the other benches in doc/crossings.rst come from the
+schematic, before the core was drawn.
 
 ## Layout
 
@@ -79,19 +79,20 @@ each sit in an isolated p-well in their own deep n-well. The ports are labelled 
 
 | item | figure | run |
 |---|---|---|
-| size | 235.8 x 270.9 um (63,866 um2) | signoff run signoff/biquad_core.toml --only drc,lvs |
+| size | 61,883 um2 | CI run of 14fad74 |
 | DRC, kit deck and Magic full rules | no errors | same |
 | LVS | match | same |
 | wiring capacitance, V1p / V1n | 394 / 386 fF | signoff extract, capacitance only |
 | wiring capacitance, Voutp / Voutn | 247 / 272 fF | same |
-| cutoff, trimmed, extracted core | 50.01 MHz (code 119) | trim, ss |
-| C1 change from filter to test mode | +4.30%, +0.22%, -0.11% at ss, tt, ff (schematic +1.20%, -1.03%, -0.72%) | caps, code 64 |
+| C1 change from filter to test mode | +4.30%, +0.22%, -0.11% at ss, tt, ff (schematic +1.20%, -1.03%, -0.72%) | caps, code 64, first drawn core |
 
-The extracted wiring, the OTAs' own included, adds about 390 fF to each V1 node, near a quarter
-of the 1.69 pF there (caps bench, tt, schematic), so the trim at ss settles at code 119 where the
-schematic needed 63. About half of it comes with the OTAs: a scratch extraction of the core
-drawn without them gave 191 / 184 fF at V1. Only ss has been run on the extracted core with the
-trim bench. The larger change of C1 between the modes at ss is in the failures document.
+The extracted wiring, the OTAs' own included, adds about 390 fF to each V1 node and 250 fF to each
+Vout node. C2's MIM went from 22.8 to 19.9 um to give back the Vout part; C1's MIM stays at 12 um,
+because the common-mode loops in test mode need its capacitance to ground. With both trade-offs
+the V1 loop in test mode has no margin left at ss and ff_high_lv trims only at the top code
+(failures document, trim range after extraction). Magic writes one device a finger, so the
+configurations simulate its netlist with the fingers joined again (layout/merge_fingers.py),
+which made the transients about eight times faster.
 
 ## Use
 
