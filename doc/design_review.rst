@@ -141,9 +141,10 @@ Findings
      - DAC reference and units in strong inversion, replica diodes of 17 and 35 um2 at the
        triodes' length, a larger vnref triode, triode overdrive of about 0.2 V at code 0 at ss.
      - fcmatch bench in signoff/mismatch.toml (30 samples at ss); trimyield.
-     - open: 1.73% at code 63 at ss against 1.5% (CI run of 1dd09ae), 7.0% at code 36 before the
-       test-mode capacitance copy moved the ss code. The residual offset between each OTA's vn and
-       vnref in the common-mode loops dominates (doc/failures.rst, Cutoff mismatch).
+     - met on the extracted core: 1.28% at code 79 at ss (fcmatch, 30 samples, signoff sim),
+       1.15% on the schematic, after the OTA bias mirrors in the DAC went to L 4 and the replica
+       to half the OTA's current. The OTA's own mirrors now lead the spread (failures document,
+       Cutoff mismatch).
    * - P5
      - Span and step do not fit seven bits with Gm near sqrt(itune).
      - medium

@@ -415,10 +415,120 @@ Cutoff mismatch
   area (20 by 1 um) gave 1.67%, and the triode halves at four times the area with the same W/L
   (6.4 by 2 and 11.2 by 2 um) gave 1.60% (fcmatch, ss, 30 samples, schematic each). Neither meets
   1.5%, and the triodes at L 2 would leave the DAC's replica segments at L 1, so neither was kept.
-- **Status on the drawn core:** 1.79% at code 79, where the trim search lands at ss on the
-  extracted core (fcmatch, ss, 30 samples, CI run of 14fad74). A single run on Magic's netlist
-  with one device a finger gave 1.33%, because each finger then draws its own mismatch; the
-  joined netlist draws it as the schematic does. Pending after three attempts.
+- **On the drawn core:** 1.79% at code 79, where the trim search lands at ss on the extracted
+  core (fcmatch, ss, 30 samples, CI run of 14fad74). A single run on Magic's netlist with one
+  device a finger gave 1.33%, because each finger then draws its own mismatch. The joined
+  netlist draws it as the schematic does.
+- **Breakdown at code 79:** in scratch copies of the schematic netlist we held one group of
+  devices exact at a time (mult=1e6) and took each sample's change in cutoff against the full
+  draw. The other devices keep their draws, so the spread of that change is the group's own
+  share. The full spread was 1.51% (fcmatch, ss, 30 samples, schematic). The triode overdrive
+  at code 79 is 0.363 V on the N halves and 0.347 V on the P halves (nominal op at ss,
+  schematic), so the overdrive is not what is short.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Group held exact
+       - Share, one sigma
+     * - All three OTAs
+       - 1.00%
+     * - OTA tails and their mirrors
+       - 0.92%
+     * - OTA's own NMOS mirror (XMnb, XMnp, 20 um2 each)
+       - 0.73%
+     * - OTA's PMOS tail diode (XMpb)
+       - 0.43%
+     * - OTA NMOS tails / PMOS tails / steering devices
+       - 0.26% / 0.10% / 0.11%
+     * - Common-mode amplifier (pair / NMOS mirror / tail and pctl diode)
+       - 0.47% (0.29% / 0.34% / 0.27%)
+     * - Triode halves (N / P)
+       - 0.36% (0.37% / 0.18%)
+     * - Input pairs (N / P)
+       - 0.17% (0.06% / 0.14%)
+     * - OTA1 / OTA2 / OTA3, every device
+       - 0.86% / 0.35% / 0.41%
+     * - Whole bias DAC
+       - 1.15%
+     * - DAC's OTA bias mirrors (XMpm / XMo1 / XMo2 / XMo3, 20 um2 each)
+       - 0.54% / 0.44% / 0.37% / 0.51%
+     * - Replica input devices (XRp / XRn)
+       - 0.43% / 0.12%
+     * - Replica supply (XRs / XRd)
+       - 0.22% / 0.06%
+     * - Replica diodes (vtune_n / vtune_p)
+       - 0.21% / 0.12%
+     * - DAC reference (XMnd, XMpd, XMpn, XMnn) / iref mirror (XMnref, XMnm)
+       - 0.25% / 0.12%
+     * - DAC units
+       - 0.09%
+     * - vnref triode, dump diodes, start-up, DAC switches and logic
+       - 0.00%
+     * - Core's switches and dummies / clamps / shunt / recovery / UT/R reference / MIMs
+       - 0.05% / 0.00% / 0.00% / 0.00% / 0.00% / 0.01%
+
+  Most of the spread is the OTA bias current. Every mirror between pbias and the tails adds to
+  it, while the triodes, the input pairs and the DAC units add little. The vnref triode adds
+  nothing, because vnref sets both vn and the tune voltages.
+- **Attempt 4:** the DAC's bias mirror XMpm and its copies XMo1 to XMo3, XMcp and XRs at L 4 and
+  four times the width, so 16 times the area at the same W/L. The spread became 1.28% on the
+  schematic and 1.42% on the extracted core (fcmatch, ss, 30 samples). That meets 1.5% but not
+  1.35%, the margin that a 30-sample sigma needs.
+- **Attempt 5:** attempt 4, plus the replica's input devices and supply at half the OTA's width
+  and current instead of an eighth (XRp 35 um, XRn 80 um, XRs 30 uA), which quarters the area of
+  XRp. The vnref triode went from W 6.5 to 8.85 um for the larger current. The spread became
+  1.16% (schematic) and 1.28% (extracted), but vnref sat 2 mV low at ss and pm_v1_test fell
+  from 49.99 to 49.54 deg (cmloop, ss, extracted core).
+- **Fix:** attempt 5 with the vnref triode at W 8.7 um, which gives vnref 0.191, 0.240 and
+  0.277 V at ss, tt and ff against 0.189, 0.237 and 0.273 V before (nominal op at code 79,
+  schematic). The trim search still lands at code 79 at ss. The changes are in the bias DAC
+  alone, and no layout changed.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - fcmatch, ss, code 79, 30 samples
+       - Before
+       - After
+     * - Schematic
+       - 1.51%
+       - 1.15%
+     * - Extracted core
+       - 1.79%
+       - 1.28%
+     * - Extracted core, another draw (seed 2)
+       - 1.96%
+       - 1.36%
+
+  The other benches on the extracted core after the fix (signoff sim, one corner each):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Bench, corner
+       - Figure
+     * - trim, ss
+       - code 79, 49.93 MHz
+     * - cmloop, ss
+       - pm_v1 76.3, pm_out 71.8, pm_v1_test 50.23, pm_out_test 58.6 deg
+     * - noise, ff
+       - 8.17 pA/rtHz at code 161
+     * - offset, ss, 30 samples
+       - 4.26 mV at code 0, 1.82 mV at code 255
+     * - im3, ss
+       - -32.37 dBc at code 79
+     * - power, tt
+       - 1.18 mW (1.14 before)
+     * - startup, ss
+       - 0.84 us
+     * - latch, ss, 30 samples
+       - worst split 80 mV
+     * - trim, ff_high_lv (crossings)
+       - 48.34 MHz at code 255
+
+- **Left:** the OTA's own mirrors XMnb, XMnp and XMpb now lead the spread. They sit in the
+  drawn tail rows of the OTA, so shrinking their share is a layout change.
 
 Bias DAC reference slow after power-up
 --------------------------------------
