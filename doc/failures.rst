@@ -512,6 +512,8 @@ Cutoff mismatch
        - code 79, 49.93 MHz
      * - cmloop, ss
        - pm_v1 76.3, pm_out 71.8, pm_v1_test 50.23, pm_out_test 58.6 deg
+     * - cmloop, tt / ff
+       - pm_v1_test 56.10 / 64.41 deg, the other loops 66.6 deg or more
      * - noise, ff
        - 8.17 pA/rtHz at code 161
      * - offset, ss, 30 samples
@@ -527,6 +529,8 @@ Cutoff mismatch
      * - trim, ff_high_lv (crossings)
        - 48.34 MHz at code 255
 
+- **Side effects:** the V1 loop in test mode now meets 50 deg at every corner, by 0.23 deg at
+  ss, and ff_high_lv reaches 48.34 MHz at code 255 against 48.09 MHz before (trim, extracted core).
 - **Left:** the OTA's own mirrors XMnb, XMnp and XMpb now lead the spread. They sit in the
   drawn tail rows of the OTA, so shrinking their share is a layout change.
 
