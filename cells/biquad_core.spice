@@ -44,24 +44,28 @@ XO3 outp outn v1n v1p vn3 cm3 vnref ibias3 vtune_n vtune_p vdd vss vss ota
 * Transmission gates in series with OTA2's current outputs. LVT because V1 sits near 0.73 V at ss,
 * -40 C, where standard devices of both types are off: there the old gates lagged OTA2 by about 45
 * deg at 50 MHz and C1 read 131% higher in test mode (caps bench, ss). Wider gates cut the w Ron Cd
-* term but add their junctions to C1: at W 40 they added 370 fF in filter mode.
-XSfp1 o2p tenb v1n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17 ps=17
-XSfp2 o2p ten v1n vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=17 ps=17
-XSfn1 o2n tenb v1p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17 ps=17
-XSfn2 o2n ten v1p vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=17 ps=17
-XStp1 o2p ten v1p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17 ps=17
-XStp2 o2p tenb v1p vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=17 ps=17
-XStn1 o2n ten v1n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17 ps=17
-XStn2 o2n tenb v1n vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=17 ps=17
+* term but add their junctions to C1: at W 40 they added 370 fF in filter mode. On the drawn core
+* W 8 left C1 3.4% higher in test mode at ss against -0.2% at tt, and W 12 brings ss to 0.9%
+* (caps bench, code 64, extracted core).
+XSfp1 o2p tenb v1n vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2
+XSfp2 o2p ten v1n vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2
+XSfn1 o2n tenb v1p vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2
+XSfn2 o2n ten v1p vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2
+XStp1 o2p ten v1p vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2
+XStp2 o2p tenb v1p vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2
+XStn1 o2n ten v1n vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2
+XStn2 o2n tenb v1n vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2
 
 * BRIDGE DUMMY
 * Unbiased half-width copies of OTA2's input devices with source and drain tied, so each gate sees
 * the overlap of one drain. The NMOS is at L 0.15, because the overlap goes with width alone and the
 * shorter gate adds less to C1. Their drains run the other way round from OTA2's (straight in filter
 * mode, crossed in test mode), so V1p and V1n are bridged by one set of overlaps in both modes.
-XDn1 d1 v1p d1 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=169 ps=169
+* Fingers of 5.1 um rather than 5 also cover the drawn core's wiring from V1 to OTA2's outputs,
+* which bridges V1 in test mode only.
+XDn1 d1 v1p d1 vss sky130_fd_pr__nfet_01v8_lvt w=81.6 l=0.15 nf=16 ad=23.66 as=23.66 pd=172 ps=172
 XDp1 d1 v1p d1 vdd sky130_fd_pr__pfet_01v8_lvt w=35 l=0.35 nf=7 ad=10.2 as=10.2 pd=74 ps=74
-XDn2 d2 v1n d2 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=169 ps=169
+XDn2 d2 v1n d2 vss sky130_fd_pr__nfet_01v8_lvt w=81.6 l=0.15 nf=16 ad=23.66 as=23.66 pd=172 ps=172
 XDp2 d2 v1n d2 vdd sky130_fd_pr__pfet_01v8_lvt w=35 l=0.35 nf=7 ad=10.2 as=10.2 pd=74 ps=74
 XSd1f d1 tenb v1n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSd1g d1 ten v1n vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=17 ps=17
@@ -116,14 +120,15 @@ XRec v1p v1n outp outn vn1 vn3 ibias1 vdd vss recovery
 * Totals of 1.69 pF at V1 and 1.56 pF at Vout per side at 50 MHz, differential, filter mode (caps
 * bench, tt, code 64). The gate-capacitance copy fixed C1 near 1.7 pF, so C2 went from 24.4 to 22.8 um
 * to put code 64 at 49.8 MHz at tt, with a Q a little above Butterworth (0.4 dB peak).
-* The drawn core's wiring adds about 390 fF at each V1 node and 250 fF at each Vout node (extracted,
-* capacitance only), which put the middle code at 44.2 MHz at tt. C2's MIM gives back its 250 fF.
-* C1's stays at 12 um: the two common-mode loops in test mode need its capacitance to ground, and
-* at 2 um the V1 loop fell to 35 deg at ss (cmloop, extracted core).
-XC1p v1p vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XC1n v1n vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XC2p outp vss sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9
-XC2n outn vss sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9
+* The drawn core's wiring adds about 350 fF at each V1 node and 220 fF at each Vout node (extracted,
+* capacitance only). The two common-mode loops in test mode need capacitance to ground at both
+* nodes, and the trim range at ff, 85 C, 1.62 V is set mostly by C2 through Q, so C1 grows and C2
+* shrinks: at 14.6 and 18.5 um the V1 and Vout loops in test mode keep 53.4 and 50.7 deg at ss,
+* and ff_high_lv trims at code 218 (cmloop and trim, extracted core).
+XC1p v1p vss sky130_fd_pr__cap_mim_m3_1 w=14.6 l=14.6
+XC1n v1n vss sky130_fd_pr__cap_mim_m3_1 w=14.6 l=14.6
+XC2p outp vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+XC2n outn vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
 .ends biquad_core
 
 .subckt shunt v1p v1n ten tenb vdd vss

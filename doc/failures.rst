@@ -515,9 +515,23 @@ C1 between the modes after extraction
   filter-mode bridging and 33 fF of filter-mode load a side. The change became 0.52%, -3.50% and
   -3.84% at ss, tt and ff: every corner moved by about -3.8 points and the spread stayed, so the
   trunks were taken back.
-- **Status:** not fixed. A passive coupling moves every corner alike, so the part that grows at
-  ss has to come from the circuit (the bridge dummy or the crossing switches), on the extracted
-  core.
+- **Attempt 2:** every OTA pin now leaves on the cell's left edge, so no metal4 bar runs over
+  OTA2 beside its opposite output, and OTA1's and OTA3's output bands no longer run side by
+  side. V1p to o2n fell from 21.9 to 14.0 fF (V1n to o2p stayed near 15 fF, 10 fF of it inside
+  the OTA). The rerun of the caps bench read 3.97%, 0.18% and -0.12% before and 2.83%, -0.70%
+  and -0.95% after. With the rows of the next entry's attempt 4 it read 3.36%, -0.21% and
+  -0.46%. The coupling moved every corner alike, and ss stayed 3.6 to 3.8 points above the
+  others.
+- **Attempt 3:** the part that grows at ss follows the crossing switches. OTA2's current reaches
+  V1 through a switch and the o2 node's capacitance (about 95 fF a side, two thirds of it inside
+  the OTA), so it lags, and a lag reads as capacitance in test mode and as negative capacitance in
+  filter mode. Switches of W 12 instead of 8 (on the extracted netlist, resized with the
+  schematic) gave 0.83%, -0.82% and -0.82% at ss, tt and ff with the MIMs of the trim entry below.
+- **Fix:** W 12 for the eight crossing switches in the schematic and the layout. Drawn and
+  extracted, this read 1.04%, -0.67% and -0.67%. One more 5 um finger on each bridge dummy's NMOS
+  moved every corner by about -0.45 points (0.60%, -1.13%, -1.19%), so the sixteen fingers were
+  widened from 5 to 5.1 um instead, which reads 0.90%, -0.82% and -0.86% at ss, tt and ff (caps,
+  code 64, extracted core).
 
 Trim range after extraction
 ---------------------------
@@ -537,13 +551,43 @@ Trim range after extraction
   test mode to 52.7 deg at ss (cmloop, extracted core). The wiring at V1 couples mostly to other
   nets, so it does not stand in for the MIM's capacitance to ground. A larger capacitance on vn1
   and vn3 made the loops worse (18 deg at 300 fF).
-- **Kept:** C1's MIM at 12 um and C2's at 19.9 um, which gives back only the Vout wiring. At ss the
-  V1 loop in test mode reads 50.4 deg and the Vout loop 58.7 deg, the middle code gives 49.6 MHz
-  at tt, ss trims at code 79, and ff_high_lv reaches 47.99 MHz at code 255 (cmloop and trim,
+- **Kept then:** C1's MIM at 12 um and C2's at 19.9 um, which gives back only the Vout wiring. At
+  ss the V1 loop in test mode read 50.4 deg and the Vout loop 58.7 deg, the middle code gave
+  49.6 MHz at tt, ss trimmed at code 79, and ff_high_lv reached 47.99 MHz at code 255 (cmloop and
+  trim, extracted core).
+- **Attempt 4:** the wiring was cut. Every OTA pin leaves on the channel side (attempt 2 of the
+  entry above), the rows end flush with the widest one and carry their V1 and Vout devices last,
+  the gate-capacitance copies and the dummy's PMOS row swap sides so that V1p and V1n get equal
+  bands, and the ground trunk runs between the V1 trunks. Summed from the extracted netlist, V1p
+  and V1n went from 393 and 385 fF to 341 and 342 fF, and Voutp and Voutn from 236 and 260 fF to
+  219 and 237 fF. ff_high_lv then reached 49.23 MHz at code 255 (48.81 at code 230), but the V1
+  loop in test mode fell to 46.9 deg at ss, because most of what was cut was capacitance to
+  ground.
+- **Attempt 5:** the MIMs were swept on the extracted netlist of attempt 4, resized together
+  with the schematic (cmloop at ss, trim at ff_high_lv). Both loops in test mode want
+  capacitance to ground on their own node, and the top of the trim range moves about six times
+  more with C2 than with C1, because C2 also sets Q.
+
+  ====== ====== ======== =============== ================ ==================
+  C1 um  C2 um  switches V1 loop, test  Vout loop, test  code 230, ff_high_lv
+  ====== ====== ======== =============== ================ ==================
+  12     19.9   W 8      46.9 deg        56.1 deg         48.81 MHz
+  13.85  19.9   W 8      51.9            57.5             48.19
+  12     18.1   W 8      43.0            45.0             52.35
+  13.85  18.1   W 8      48.6            47.3             51.65
+  15     18.6   W 8      53.3            51.4             50.20
+  15     18.6   W 12     54.4            51.7             49.92
+  14.6   18.5   W 12     52.9            50.8             50.27
+  ====== ====== ======== =============== ================ ==================
+
+- **Fix:** C1's MIM at 14.6 um and C2's at 18.5 um, with the switches and the dummy of the entry
+  above, drawn and extracted. ff_high_lv trims at code 218 to 49.99 MHz, tt at code 110 to
+  49.95 MHz with 52.35 MHz at code 128 (trim). The V1 loop in test mode reads 53.4, 60.4 and
+  68.5 deg at ss, tt and ff, the Vout loop in test mode 50.7, 58.7 and 70.1 deg, and in filter
+  mode the V1 loop 78.2, 75.9 and 80.5 deg and the Vout loop 67.5, 67.1 and 71.7 deg (cmloop,
   extracted core).
-- **Status:** every cutoff row is met, but ff_high_lv sits at the top code 0.5 MHz inside the
-  window, with no room for mismatch, and the V1 loop in test mode has 0.4 deg to spare at ss. The
-  V1 wiring (about half of it inside the OTAs) is the next thing to cut.
+- **Status:** met. The Vout loop in test mode keeps only 0.7 deg at ss, which the sweep traded
+  for the trim range.
 
 Measurement code
 ----------------

@@ -33,18 +33,18 @@ set core::devices {
     XSr2  nfet_01v8     1    0.15 1  1  {ng tenb vss vss}
     XSr3  nfet_01v8     1    0.15 1  1  {ishunt ten ng vss}
 
-    XSfp1 nfet_01v8_lvt 4    0.15 1  2  {o2p tenb v1n vss}
-    XSfp2 pfet_01v8_lvt 4    0.35 2  1  {o2p ten v1n vdd}
-    XSfn1 nfet_01v8_lvt 4    0.15 1  2  {o2n tenb v1p vss}
-    XSfn2 pfet_01v8_lvt 4    0.35 2  1  {o2n ten v1p vdd}
-    XStp1 nfet_01v8_lvt 4    0.15 1  2  {o2p ten v1p vss}
-    XStp2 pfet_01v8_lvt 4    0.35 2  1  {o2p tenb v1p vdd}
-    XStn1 nfet_01v8_lvt 4    0.15 1  2  {o2n ten v1n vss}
-    XStn2 pfet_01v8_lvt 4    0.35 2  1  {o2n tenb v1n vdd}
+    XSfp1 nfet_01v8_lvt 6    0.15 1  2  {o2p tenb v1n vss}
+    XSfp2 pfet_01v8_lvt 6    0.35 2  1  {o2p ten v1n vdd}
+    XSfn1 nfet_01v8_lvt 6    0.15 1  2  {o2n tenb v1p vss}
+    XSfn2 pfet_01v8_lvt 6    0.35 2  1  {o2n ten v1p vdd}
+    XStp1 nfet_01v8_lvt 6    0.15 1  2  {o2p ten v1p vss}
+    XStp2 pfet_01v8_lvt 6    0.35 2  1  {o2p tenb v1p vdd}
+    XStn1 nfet_01v8_lvt 6    0.15 1  2  {o2n ten v1n vss}
+    XStn2 pfet_01v8_lvt 6    0.35 2  1  {o2n tenb v1n vdd}
 
-    XDn1  nfet_01v8_lvt 5    0.15 1  16 {d1 v1p d1 vss}
+    XDn1  nfet_01v8_lvt 5.1  0.15 1  16 {d1 v1p d1 vss}
     XDp1  pfet_01v8_lvt 5    0.35 7  1  {d1 v1p d1 vdd}
-    XDn2  nfet_01v8_lvt 5    0.15 1  16 {d2 v1n d2 vss}
+    XDn2  nfet_01v8_lvt 5.1  0.15 1  16 {d2 v1n d2 vss}
     XDp2  pfet_01v8_lvt 5    0.35 7  1  {d2 v1n d2 vdd}
     XSd1f nfet_01v8_lvt 4    0.15 1  1  {d1 tenb v1n vss}
     XSd1g pfet_01v8_lvt 4    0.35 2  1  {d1 ten v1n vdd}
@@ -101,11 +101,11 @@ set core::resistors {
 
 # MIM capacitors from the top down: name, side, nets (top plate, bottom plate)
 set core::capacitors {
-    XC2p 19.9 {outp vss}
-    XC1p 12   {v1p vss}
+    XC2p 18.5 {outp vss}
+    XC1p 14.6 {v1p vss}
     XCf  14   {rc_f1 rc_f3}
-    XC1n 12   {v1n vss}
-    XC2n 19.9 {outn vss}
+    XC1n 14.6 {v1n vss}
+    XC2n 18.5 {outn vss}
 }
 
 # Rows from the bottom up; a name takes all copies of a device, name.k one copy. In a dnwell row
@@ -113,22 +113,23 @@ set core::capacitors {
 set core::rows {
     {XMq.0 XMq.1}
     {XMq.2 XMq.3}
-    {XMr1 XMr2 XRr XSr2 XSr3 XSg1f XSg1t XSg2t XSg2f}
+    {XMr1 XMr2 XRr XSr2 XSr3 XSg1f XSg2f XSg1t XSg2t}
     {XMr3 XMr4 XSr1 XMo XSq XBi1 XBi3 XBi2 XBi4}
-    {dnwell XGp XGn}
+    {dnwell XGn XGp}
     {XStp1 XSfp1 XStp2 XSfp2 XSfn2 XStn2 XSfn1 XStn1}
     {XDn1}
     {XDn2}
-    {XDp1 XSd1t XSd1f XSd1u XSd1g XSd2g XSd2u XSd2f XSd2t XDp2}
+    {XDp2 XSd2t XSd2f XSd2u XSd2g XSd1g XSd1u XSd1f XSd1t XDp1}
     {XMc1p XMc2p XMu1p XMu2p XMu2n XMu1n XMc2n XMc1n}
-    {XRp XSn XSp XRn XM1 XM3 XMt XMb2 XMr}
+    {XM1 XM3 XMt XMb2 XMr XRp XSn XSp XRn}
     {XRf1 XRf3 XMb1 XMl1 XMl3 XMs1 XMs3 XMe1 XMe2}
 }
 
 # Trunk order, left to right, in pairs where the circuit is symmetric. Each | leaves one pitch
-# empty, to keep the capacitors' nodes apart.
+# empty, to keep the capacitors' nodes apart. The ground trunk runs between V1p and V1n, where a
+# bridge would count twice in C1.
 set core::trunks {
-    vss | v1p | v1n | vdd | outp | outn | o2p | o2n | d1 d2 xg1 xg2 sh_rp sh_rn vn1 vn3 rc_f1
+    v1p | vss | v1n | vdd | outp | outn | o2p | o2n | d1 d2 xg1 xg2 sh_rp sh_rn vn1 vn3 rc_f1
     rc_f3 rc_d1 rc_d3 rc_ct rc_pb rc_g rc_x test_en ten tenb ibias1 ibias2 ibias3 qd pg ng rs ishunt
     cm1 cm2 cm3 vnref vtune_n vtune_p
 }
@@ -349,15 +350,38 @@ proc core::spread {nets} {
     return [concat $order $quiet]
 }
 
-# One row from its bottom edge; returns its top and right edges. Bands are recorded for the trunks.
-proc core::row {items base} {
-    variable band
-    variable gap
-    variable bars
+# A row's pieces, each item's as one list, and whether it is a deep n-well row
+proc core::make {items} {
     set deep [expr {[lindex $items 0] eq "dnwell"}]
     if {$deep} {set items [lrange $items 1 end]}
     set made {}
     foreach item $items {lappend made [pieces $item]}
+    return [list $made $deep]
+}
+
+# Width of a row as row places it
+proc core::span {made deep} {
+    variable gap
+    set x 0
+    set right 0
+    foreach pieces $made {
+        if {$deep} {set x [expr {$x + 2.6}]}
+        foreach piece $pieces {
+            lassign [lindex $piece 1] x1 y1 x2 y2
+            set x [expr {$x + $x2 - $x1 + $gap}]
+        }
+        set right [expr {$x - $gap + ($deep ? 2.4 : 0)}]
+        if {$deep} {set x [expr {$x + 8.9}]}
+    }
+    return $right
+}
+
+# One row from its bottom edge, starting at x; returns its top and right edges. Bands are recorded
+# for the trunks.
+proc core::row {made deep base x} {
+    variable band
+    variable gap
+    variable bars
 
     set below {}
     set above {}
@@ -379,7 +403,6 @@ proc core::row {items base} {
 
     # devices side by side on a common floor
     load biquad_core
-    set x 0
     set top $floor
     set ends {}
     set groups {}
@@ -480,12 +503,20 @@ proc draw_biquad_core {{outdir .}} {
     load biquad_core
     box values 0 0 0 0
 
-    # rows
-    set y 0
+    # Rows end flush with the widest one, so the bands from the devices at their right ends to
+    # the trunks stay short. V1 and Vout devices go last in a row for the same reason.
+    set rows {}
     set width 0
     foreach items $core::rows {
-        lassign [core::row $items $y] y right
-        set width [expr {max($width, $right)}]
+        lassign [core::make $items] made deep
+        set span [core::span $made $deep]
+        lappend rows [list $made $deep $span]
+        set width [expr {max($width, $span)}]
+    }
+    set y 0
+    foreach row $rows {
+        lassign $row made deep span
+        set y [lindex [core::row $made $deep $y [expr {$width - $span}]] 0]
     }
     set height $y
 
@@ -504,8 +535,8 @@ proc draw_biquad_core {{outdir .}} {
         core::add $net $y
     }
 
-    # OTAs right of the channel
-    set x [expr {$channel + 10.0}]
+    # OTAs right of the channel, with room for the stacks of their eleven left pins
+    set x [expr {$channel + 14.0}]
     set y [core::otas $x 0 trunk]
 
     # Capacitors in a row over the OTAs. Each plate rises in metal4 to its own track over the
@@ -556,18 +587,15 @@ proc draw_biquad_core {{outdir .}} {
     }
 }
 
-# OTAs in a column. Each pin leaves the cell outward in its own metal, climbs to metal4 outside
-# and runs left to its trunk. Pins on the right edge first rise over the cell, each on its own
-# track, so their bars pass above it; the rails are reached from their left ends.
+# OTAs in a column. Every pin leaves the cell on its left edge in its own metal, climbs to metal4
+# outside and runs left to its trunk; the rails are reached from their left ends.
 proc core::otas {x0 y trunkname} {
     variable outdir
     upvar 1 $trunkname trunk
-    # OTA2 is mirrored, which brings inn to the channel side: V1n then leaves two OTAs from
-    # the far edge and V1p one, rather than three and none.
     set instances {
-        XO1 0 {v1p v1n outp outn vn1 cm1 vnref ibias1 vtune_n vtune_p vdd vss vss}
-        XO2 1 {v1p v1n o2p o2n vn2 cm2 vnref ibias2 vtune_n vtune_p vdd vss ten}
-        XO3 0 {outp outn v1n v1p vn3 cm3 vnref ibias3 vtune_n vtune_p vdd vss vss}
+        XO1 {v1p v1n outp outn vn1 cm1 vnref ibias1 vtune_n vtune_p vdd vss vss}
+        XO2 {v1p v1n o2p o2n vn2 cm2 vnref ibias2 vtune_n vtune_p vdd vss ten}
+        XO3 {outp outn v1n v1p vn3 cm3 vnref ibias3 vtune_n vtune_p vdd vss vss}
     }
     set ports {inp inn outp outn vn cm_in vnref ibias vtune_n vtune_p vdd vss bypass}
     lassign [outline [shapes ota]] left bottom right top
@@ -584,40 +612,37 @@ proc core::otas {x0 y trunkname} {
     }
     close $file
 
-    foreach {name mirror nets} $instances {
+    foreach {name nets} $instances {
         load biquad_core
         box values 0 0 0 0
         set dx [expr {$x0 - $left}]
         set dy [expr {$y - $bottom}]
-        if {$mirror} {
-            getcell ota h child 0 0 parent [um [expr {$x0 + $right}]] [um $dy]
-        } else {
-            getcell ota child 0 0 parent [um $dx] [um $dy]
-        }
+        getcell ota child 0 0 parent [um $dx] [um $dy]
         set rails {}
         set lefts {}
-        set rising {}
         foreach port $ports net $nets {
             if {![info exists trunk($net)]} continue
             lassign [dict get $pins $port] layer a b c d
-            if {$mirror} {lassign [list [expr {$left + $right - $c}] [expr {$left + $right - $a}]] a c}
+            if {($a + $c) / 2 > ($left + $right) / 2} {error "pin $port of the OTA is not on its left edge"}
             set pin [list $net [expr {($b + $d) / 2 + $dy}] [expr {$a + $dx}] [expr {$c + $dx}]]
             if {$layer in {metal1 m1}} {
                 lappend rails $pin
-            } elseif {($a + $c) / 2 < ($left + $right) / 2} {
-                lappend lefts $pin
             } else {
-                lappend rising $pin
+                lappend lefts $pin
             }
         }
 
-        # left pins: staggered stacks, then metal3 up to bars at least 0.9 um apart
+        # Staggered stacks, then metal3 up to bars at least 0.9 um apart. The bars of V1, Vout
+        # and OTA2's outputs keep 2 um from their neighbours, because they run the width of the
+        # channel.
         set index 0
         set last -1e9
+        set loud 0
         foreach pin [lsort -real -index 1 $lefts] {
             lassign $pin net py px1 px2
+            set signal [expr {$net in {v1p v1n outp outn o2p o2n}}]
             set outside [expr {$left + $dx - 1.0 - $index * 0.8}]
-            set level [expr {max($py, $last + 0.9)}]
+            set level [expr {max($py, $last + ($signal || $loud ? 2.0 : 0.9))}]
             rect m2 [expr {$outside - 0.2}] [expr {$py - 0.15}] $px2 [expr {$py + 0.15}]
             via 2 $outside $py
             rect m3 [expr {$outside - 0.2}] [expr {$py - 0.2}] [expr {$outside + 0.2}] [expr {$level + 0.2}]
@@ -625,6 +650,7 @@ proc core::otas {x0 y trunkname} {
             via 3 $outside $level
             bar $net $level $trunk($net) $outside
             set last $level
+            set loud $signal
             incr index
         }
         foreach pin $rails {
@@ -635,20 +661,7 @@ proc core::otas {x0 y trunkname} {
             stack $outside $py
             bar $net $py $trunk($net) $outside
         }
-
-        # right pins rise over the cell
-        set index 0
-        foreach pin [lsort -real -decreasing -index 1 $rising] {
-            lassign $pin net py px
-            set outside [expr {$right + $dx + 1.0 + $index * 2.0}]
-            set over [expr {$top + $dy + 1.5 + $index * 2.0}]
-            rect m2 $px [expr {$py - 0.15}] [expr {$outside + 0.2}] [expr {$py + 0.15}]
-            stack $outside $py
-            rect m4 [expr {$outside - 0.2}] $py [expr {$outside + 0.2}] $over
-            bar $net $over $trunk($net) $outside
-            incr index
-        }
-        set y [expr {$y + $top - $bottom + 2.0 + $index * 2.0}]
+        set y [expr {$y + $top - $bottom + 2.0}]
     }
     return $y
 }

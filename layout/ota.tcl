@@ -357,8 +357,9 @@ proc ota::build {} {
         db [expr {$yn2 + 1.1}] sn2 [expr {$yn2 + 1.65}]]
     dict set band n2i [dict get $band n2]
     dict set chan n2i bot [dict get $chan n2 bot]
-    dict set band d [dict create vdd [expr {$yd - 1.8}] sn1 [expr {$yd - 1.2}] \
-        vn [expr {$yd - 0.6}] sn2 $yd outn [expr {$yd + 0.6}] outp [expr {$yd + 1.2}]]
+    # outn and outp at the two ends, a pitch and more clear of their neighbours
+    dict set band d [dict create outn [expr {$yd - 2.2}] sn1 [expr {$yd - 1.2}] \
+        vn [expr {$yd - 0.6}] sn2 $yd vdd [expr {$yd + 1.2}] outp [expr {$yd + 2.2}]]
     set gy [expr {$yd + 5.7}]
     set gate [dict create]
     foreach net {inp vtune_n inn cm_in vtune_p vnref} {
@@ -397,16 +398,15 @@ proc ota::build {} {
     }
 
     # EDGE PINS
+    # Every pin leaves on the left, the side that faces the core's trunks. A pin on the right
+    # would need a metal4 bar across the whole cell, which put about 20 fF on each V1 node.
     set edge [dict create]
-    foreach net {inp vtune_n cm_in} {
+    foreach net {inp vtune_n inn cm_in vtune_p vnref} {
         dict set edge $net [list left [dict get $chan d top $net]]
     }
-    foreach net {inn vtune_p vnref} {
-        dict set edge $net [list right [dict get $chan d top $net]]
+    foreach net {outn vn outp} {
+        dict set edge $net [list left [dict get $band d $net]]
     }
-    dict set edge outn [list left [dict get $band d outn]]
-    dict set edge vn [list left [dict get $band d vn]]
-    dict set edge outp [list right [dict get $band d outp]]
     dict set edge ibias [list left [dict get $chan n1 top ibias]]
     dict set edge bypass [list left [dict get $chan n2 bot bypass]]
 

@@ -67,32 +67,34 @@ redraws doc/biquad_core_layout.png from that GDS.
 
 ![biquad_core layout](doc/biquad_core_layout.png)
 
-The devices sit in twelve rows on the left, grouped by function, with the p and n halves mirrored
-about each row's middle. Every net of a row has one metal2 band under the row (drains, sources and
-bodies) or over it (gates), and the bands run right into a channel of metal3 trunks, one a net,
-where V1, Vout and OTA2's outputs have an empty track on each side. The OTAs stand in a column
-right of the channel, OTA2 mirrored so that the two V1 nodes leave the OTAs' far edges about
-equally often. The MIM capacitors lie in a row over the OTAs, and both reach their trunks on
-metal4.
+The devices sit in twelve rows on the left, grouped by function. Every net of a row has one
+metal2 band under the row (drains, sources and bodies) or over it (gates), and the bands run right
+into a channel of metal3 trunks, one a net. The rows end flush with the channel and carry their V1
+and Vout devices at that end, so those bands stay short. V1, Vout and OTA2's outputs have an empty
+track on each side of their trunks, and the ground trunk runs between V1p and V1n. The OTAs stand
+in a column right of the channel with every pin on the edge that faces it. The MIM capacitors lie
+in a row over the OTAs, and both plates reach their trunks on metal4.
 Every PMOS has its own n-well tied to its body net, and the gate-capacitance copies XGp and XGn
 each sit in an isolated p-well in their own deep n-well. The ports are labelled on their trunks.
 
 | item | figure | run |
 |---|---|---|
-| size | 61,883 um2 | CI run of 14fad74 |
-| DRC, kit deck and Magic full rules | no errors | same |
+| size | 58,748 um2 | make layout |
+| DRC, kit deck and Magic full rules | no errors | signoff run signoff/biquad_core.toml |
 | LVS | match | same |
-| wiring capacitance, V1p / V1n | 394 / 386 fF | signoff extract, capacitance only |
-| wiring capacitance, Voutp / Voutn | 247 / 272 fF | same |
-| C1 change from filter to test mode | +4.30%, +0.22%, -0.11% at ss, tt, ff (schematic +1.20%, -1.03%, -0.72%) | caps, code 64, first drawn core |
+| wiring capacitance, V1p / V1n | 350 / 352 fF | extracted netlist, capacitance only, summed a net |
+| wiring capacitance, Voutp / Voutn | 214 / 233 fF | same |
+| C1 change from filter to test mode | +0.90%, -0.82%, -0.86% at ss, tt, ff | caps, code 64, extracted core |
 
-The extracted wiring, the OTAs' own included, adds about 390 fF to each V1 node and 250 fF to each
-Vout node. C2's MIM went from 22.8 to 19.9 um to give back the Vout part; C1's MIM stays at 12 um,
-because the common-mode loops in test mode need its capacitance to ground. With both trade-offs
-the V1 loop in test mode has no margin left at ss and ff_high_lv trims only at the top code
-(failures document, trim range after extraction). Magic writes one device a finger, so the
-configurations simulate its netlist with the fingers joined again (layout/merge_fingers.py),
-which made the transients about eight times faster.
+The extracted wiring, the OTAs' own and the MIMs' plate edges included, adds about 350 fF to
+each V1 node and 220 fF to each Vout node. Both common-mode loops in test mode need capacitance to
+ground on their own node, while the top of the trim range at ff_high_lv moves mostly with C2,
+which also sets Q. C1's MIM is therefore 14.6 um and C2's 18.5 um. With them ff_high_lv trims at
+code 218, the middle code gives 52.35 MHz at tt, and the V1 and Vout loops in test mode keep 53.4
+and 50.7 deg at ss (trim and cmloop, extracted core; failures document, trim range after
+extraction). Magic writes one device a finger, so the configurations simulate its netlist with
+the fingers joined again (layout/merge_fingers.py), which made the transients about eight times
+faster.
 
 ## Use
 
