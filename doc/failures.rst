@@ -531,7 +531,8 @@ C1 between the modes after extraction
   extracted, this read 1.04%, -0.67% and -0.67%. One more 5 um finger on each bridge dummy's NMOS
   moved every corner by about -0.45 points (0.60%, -1.13%, -1.19%), so the sixteen fingers were
   widened from 5 to 5.1 um instead, which reads 0.90%, -0.82% and -0.86% at ss, tt and ff (caps,
-  code 64, extracted core).
+  code 64, extracted core). With the count factor taken again at tt, the count error reads 1.63%
+  at ss and 2.41% at ff (testmode, extracted core).
 
 Trim range after extraction
 ---------------------------
@@ -581,11 +582,12 @@ Trim range after extraction
   ====== ====== ======== =============== ================ ==================
 
 - **Fix:** C1's MIM at 14.6 um and C2's at 18.5 um, with the switches and the dummy of the entry
-  above, drawn and extracted. ff_high_lv trims at code 218 to 49.99 MHz, tt at code 110 to
-  49.95 MHz with 52.35 MHz at code 128 (trim). The V1 loop in test mode reads 53.4, 60.4 and
-  68.5 deg at ss, tt and ff, the Vout loop in test mode 50.7, 58.7 and 70.1 deg, and in filter
-  mode the V1 loop 78.2, 75.9 and 80.5 deg and the Vout loop 67.5, 67.1 and 71.7 deg (cmloop,
-  extracted core).
+  above, drawn and extracted. ff_high_lv trims at code 218 to 49.99 MHz, ss_low at code 43,
+  ff_high at code 176, and tt at code 110 to 49.95 MHz with 52.35 MHz at code 128 (trim). The
+  core's own row reads 49.95 to 50.11 MHz over ss, tt and ff (core configuration). The V1 loop
+  in test mode reads 53.4, 60.4 and 68.5 deg at ss, tt and ff, the Vout loop in test mode 50.7,
+  58.7 and 70.1 deg, and in filter mode the V1 loop 78.2, 75.9 and 80.5 deg and the Vout loop
+  67.5, 67.1 and 71.7 deg (cmloop, extracted core).
 - **Status:** met. The Vout loop in test mode keeps only 0.7 deg at ss, which the sweep traded
   for the trim range.
 

@@ -79,8 +79,8 @@ each sit in an isolated p-well in their own deep n-well. The ports are labelled 
 
 | item | figure | run |
 |---|---|---|
-| size | 58,748 um2 | make layout |
-| DRC, kit deck and Magic full rules | no errors | signoff run signoff/biquad_core.toml |
+| size | 58,748 um2 | signoff run signoff/biquad_core.toml |
+| DRC, kit deck and Magic full rules | no errors | same |
 | LVS | match | same |
 | wiring capacitance, V1p / V1n | 350 / 352 fF | extracted netlist, capacitance only, summed a net |
 | wiring capacitance, Voutp / Voutn | 214 / 233 fF | same |
