@@ -569,17 +569,17 @@ Trim range after extraction
   capacitance to ground on their own node, and the top of the trim range moves about six times
   more with C2 than with C1, because C2 also sets Q.
 
-  ====== ====== ======== =============== ================ ==================
-  C1 um  C2 um  switches V1 loop, test  Vout loop, test  code 230, ff_high_lv
-  ====== ====== ======== =============== ================ ==================
-  12     19.9   W 8      46.9 deg        56.1 deg         48.81 MHz
-  13.85  19.9   W 8      51.9            57.5             48.19
-  12     18.1   W 8      43.0            45.0             52.35
-  13.85  18.1   W 8      48.6            47.3             51.65
-  15     18.6   W 8      53.3            51.4             50.20
-  15     18.6   W 12     54.4            51.7             49.92
-  14.6   18.5   W 12     52.9            50.8             50.27
-  ====== ====== ======== =============== ================ ==================
+  =====  =====  ========  =============  ===============  ====================
+  C1 um  C2 um  switches  V1 loop, test  Vout loop, test  code 230, ff_high_lv
+  =====  =====  ========  =============  ===============  ====================
+  12     19.9   W 8       46.9 deg       56.1 deg         48.81 MHz
+  13.85  19.9   W 8       51.9           57.5             48.19
+  12     18.1   W 8       43.0           45.0             52.35
+  13.85  18.1   W 8       48.6           47.3             51.65
+  15     18.6   W 8       53.3           51.4             50.20
+  15     18.6   W 12      54.4           51.7             49.92
+  14.6   18.5   W 12      52.9           50.8             50.27
+  =====  =====  ========  =============  ===============  ====================
 
 - **Fix:** C1's MIM at 14.6 um and C2's at 18.5 um, with the switches and the dummy of the entry
   above, drawn and extracted. ff_high_lv trims at code 218 to 49.99 MHz, ss_low at code 43,
