@@ -45,8 +45,8 @@ XO3 outp outn v1n v1p vn3 cm3 vnref ibias3 vtune_n vtune_p vdd vss vss ota
 * -40 C, where standard devices of both types are off: there the old gates lagged OTA2 by about 45
 * deg at 50 MHz and C1 read 131% higher in test mode (caps bench, ss). Wider gates cut the w Ron Cd
 * term but add their junctions to C1: at W 40 they added 370 fF in filter mode. On the drawn core
-* W 8 left C1 3.4% higher in test mode at ss against -0.2% at tt, and W 12 brings ss to 0.9%
-* (caps bench, code 64, extracted core).
+* W 8 left C1 3.4% higher in test mode at ss against -0.2% at tt. W 12, with the bridge dummy's
+* wider fingers, gives 0.9%, -0.8% and -0.9% at ss, tt and ff (caps bench, code 64, extracted core).
 XSfp1 o2p tenb v1n vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2
 XSfp2 o2p ten v1n vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2
 XSfn1 o2n tenb v1p vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2
