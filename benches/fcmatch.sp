@@ -1,8 +1,8 @@
 tafbiquad fcmatch: cutoff at one fixed trim code
 .include cells/tafbiquad.spice
 .include benches/board.spice
-* Code 79 is where the trim search lands at ss on the drawn core (trim bench, ss, extracted)
-.param code=79
+* Code 64 is where the trim search lands at ss on the drawn core (trim bench, ss, extracted)
+.param code=64
 
 Vdd vdd 0 {vdd}
 Vten ten 0 0
