@@ -2,6 +2,7 @@ tafbiquad trim: AC response at every trim code
 .include cells/tafbiquad.spice
 .include cells/bias_dac.spice
 .include cells/comparator.spice
+.include cells/level_loop.spice
 .include benches/board.spice
 .param code=0
 

@@ -11,6 +11,9 @@ XCore inp inn outp outn vn1 vn3 vn3 vn1 vn1 ibias1 ibias2 ibias3 ishunt vtune_n 
 
 XComp outp outn osc icomp test_en vdd vss comparator
 
+* TEST-MODE LEVEL LOOP
+XLevel inp inn ibias1 ibias2 vnref test_en vdd vss level_loop
+
 * WIRE LOADS
 Cw_vn1 vn1 vss 15f
 Cw_vn3 vn3 vss 15f
@@ -22,4 +25,6 @@ Cw_ibias2 ibias2 vss 10f
 Cw_ibias3 ibias3 vss 10f
 Cw_ishunt ishunt vss 10f
 Cw_icomp icomp vss 10f
+Cw_levelp inp vss 2f
+Cw_leveln inn vss 2f
 .ends tafbiquad

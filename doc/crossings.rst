@@ -110,3 +110,15 @@ What the runs show
   there: trim at ss (signoff sim prints centre, a tt-only row, at every corner), im3 at ss and
   testmode at ff at 1.62 V. Their figures were all measured. The copy of signoff/crossings.toml
   judges only the trim rows, so its other benches print without a verdict.
+
+Test mode with the level loop
+-----------------------------
+
+The testmode and startmargin benches ran again at the two fast crossings once the level loop was
+in place, with the core extracted: ff, 85 C, 1.62 V through ``signoff sim`` on
+signoff/tafbiquad.toml, and ff_high_lv through a copy of signoff/crossings.toml with both benches
+added. The failures document (test-mode level loop) lists the figures. At ff, 85 C, 1.62 V the
+count error is 2.91% (count 76, fosc/fc 0.759) and the start margin 1.63, so the earlier 4.7% no
+longer stands in signoff/pending. V1 swings 100 mV there. At ff_high_lv the trim sits at code
+255, the count error is 1.61% (count 74, fosc/fc 0.773) with 71 mV at V1, but the start margin is
+1.28, which is listed in signoff/pending.

@@ -300,6 +300,135 @@ Test-mode start margin with Vout live
   signoff/pending with 1.16 at ff_high_lv as the worst figure. A level loop needs a detector with
   more gain than the follower pair, for example a rectifying pair in weak inversion compared against
   a replica, and a dead zone that holds under mismatch.
+- **Later:** the level loop of the next entry holds V1 near 80 mV with more test-mode Gm, and
+  the margin now holds at ss, tt and ff.
+
+Test-mode level loop
+--------------------
+
+The loop (cells/level_loop.spice, outside the drawn core) senses V1 and acts on OTA2's bias node
+in test mode only. It contains:
+
+- a rectifier, two LVT followers with their gates on V1p and V1n and one source node r, held by
+  0.2 pF, against a replica follower whose gate sits at V1's common mode (two 100 kohm poly arms
+  behind transmission gates) and whose source q carries the same current density;
+- an error amplifier, an LVT PMOS pair at 7:6 with a mirror load, whose output o integrates onto
+  0.2 pF behind 200 kohm (the zero);
+- a fixed 25 uA drawn from ibias2 and a 140 uA tail that o steers against vnref, either into
+  ibias2 or to ground.
+
+At zero amplitude o rests below vnref and most of the tail reaches OTA2's bias, which raises
+OTA2's Gm for the start. Once the rectified shift of r outgrows the pair's offset, o rises and
+takes the current back until the amplitude holds. The envelope of the oscillation integrates
+OTA2's excess Gm, so the loop is an integrator around an integrator, and XRz gives the zero that
+keeps it from ringing. In filter mode every tail is switched off, o is held at ground and the
+injection is cut by a series switch, so the supply current at tt is unchanged to four digits
+(operating point, whole circuit, tt), and the power bench reads 1.14 mW at tt. The loop adds 7.8 fF
+a side to C1 in filter mode, 2 fF of it the
+estimated wire to the core (caps deck, tt, code 64, against the circuit without the loop).
+
+- **Seen:** the first cut (a plain integrator on 0.39 pF, o steering a 50 uA NMOS pair that took
+  current out of ibias2 against OTA1's bias voltage) overshot to 226 mV, collapsed to 18 mV and
+  rose again to 63 mV within 2 us at tt (scratch transient of the testmode deck, code 129).
+- **Attempt 1:** the actuator was changed to a PMOS pair that steers extra current into ibias2,
+  so o starts inside the steering window instead of winding up from ground, and XRz was added.
+  Standard-Vt PMOS in the error pair left its tail with 0.46 V at tt (VSG near 1.0 V), so the pair
+  became LVT, and the standard NMOS mirror load left the reference side with 90 mV of Vsd, so it
+  became LVT too. The loop then settled without bouncing, at 84 mV at tt.
+- **Attempt 2:** two faults of the filter mode. The steering pair ran as a path from ibias2 through
+  tp to ground with the tail off, which took OTA2's bias from 0.617 to 0.596 V and moved the
+  trimmed code at tt from 129 to 111 (startmargin bench). A series switch now opens that path, and
+  the operating point in filter mode matches the circuit without the loop. The followers, with
+  their sources tied to ground, turned on and loaded V1, so r and q now float together.
+- **Attempt 3:** at ss the entry into test mode lifts V1's common mode to 1.3 V for about 400 ns.
+  The NMOS arms to m clipped at about 0.9 V, so r stood 400 mV above q, o wound up to 1.34 V and
+  the oscillation only started 1.4 us after test mode was asserted (testmode bench, ss, 1495 ns).
+  Transmission gates on the arms brought the start back to about 400 ns (scratch transient, ss).
+- **Attempt 4:** the start margin at ff read 1.25 with a 60 uA tail and 1.41 with 140 uA and LVT
+  steering devices (startmargin bench). Their source tp sat only 90 mV above the injected drain at
+  ff, so the injecting side ran in triode and the start got 40% of the tail. Standard-Vt steering
+  devices keep tp near 1.2 V, which gives 60 to 70% at zero amplitude at ss, tt and ff
+  (operating points in test mode).
+- **Side runs (scratch transients):** a 6:5 pair gave 95 mV at tt and 104 mV at ff, so the pair
+  became 7:6. The amplitude follows the temperature, because the rectified shift goes with n UT.
+  A 1:1 pair with L 2 devices, for more gain, left o at 0.39 V at tt with the injection mostly
+  cut at zero amplitude (operating point), so it was not kept.
+- **Attempt 5:** the cmloop bench then read 33.6, 36.8 and about 30 deg (printed as 388.6) for
+  the V1 loop in test mode at tt, ff and ss, against 56.1, 64.6 and 49.99 deg before the loop,
+  with the loop's crossing up from about 11 to 13 MHz. The bench breaks the common-mode link at
+  the operating point, where OTA2 runs at its raised start current. A MIM on m made q follow V1's
+  common mode more slowly than r does, and XRz passed the difference to o at full gain. The MIM
+  on m was removed and 0.1 pF at o puts a pole near 8 MHz after the zero. The V1 loop in test mode
+  now reads 45.5, 50.6 and 54.8 deg at ss, tt and ff, still below its former figures (cmloop,
+  extracted core).
+- **Stability:** the bench's V1 record (peak of each 200 ns window) rises to 156 mV at tt, 346 mV
+  at ss and 131 mV at ff within 500 ns of test mode and falls without undershoot to its final
+  level, which it holds within 1 mV from 1.2 us at tt, 1.4 us at ss and 1.4 us at ff to the end of
+  the 4.4 us run (ff_high_lv: 164 mV, then 71 mV from 1.4 us). The count gate opens at 1.5 us.
+
+.. list-table:: Test mode with the level loop, factor from make count-factor (testmode, startmargin
+   and cmloop benches, extracted core)
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - start_margin
+     - start_ns
+     - fosc/fc
+     - V1 (mV peak)
+     - count, error_pct
+     - pm_v1_test / pm_out_test (deg)
+   * - ss
+     - 79
+     - 2.02
+     - 460
+     - 0.791
+     - 54
+     - 79, 0.93%
+     - 45.5 / 64.5
+   * - tt
+     - 129
+     - 2.03
+     - 317
+     - 0.783
+     - 81
+     - 78, 0.19%
+     - 50.6 / 71.3
+   * - ff
+     - 163
+     - 1.65
+     - 462
+     - 0.766
+     - 92
+     - 77, 1.70%
+     - 54.8 / 76.2
+   * - ff, 85 C, 1.62 V
+     - 166
+     - 1.63
+     - 365
+     - 0.759
+     - 100
+     - 76, 2.91%
+     -
+   * - ff_high_lv
+     - 255
+     - 1.28
+     - 266
+     - 0.773
+     - 71
+     - 74, 1.61%
+     -
+
+- **Status:** start_margin, count_error and osc_start are met at ss, tt and ff on the extracted
+  core. The testmode runs at ss, ff and ff, 85 C, 1.62 V came before attempt 5 (the pole at o),
+  which changes no operating point, and their count errors are given against the final factor. The amplitude rises with temperature, because the threshold is n UT ln(7/6) in the error
+  pair, and reaches 100 mV at ff, 85 C, 1.62 V. fosc/fc still falls from 0.791 at ss to 0.766 at ff,
+  so holding V1 near 80 mV did not remove the spread that the earlier entries put on the amplitude.
+  pm_v1_test misses at ss. At ff_high_lv the trim sits at code 255 and OTA2 gives only 349 uS
+  at the crossing (562 uS at ff), so the start margin is 1.28 there (startmargin bench, copy of
+  signoff/crossings.toml), although the loop starts and holds the oscillation at 71 mV. The dead zone at zero amplitude rests on the pair's 7:6 ratio and on
+  the rectifier's offset against the replica (r sits 5 to 6 mV below q at every corner, operating
+  points), and was not run on mismatch samples.
 
 IM3 at ss
 ---------

@@ -1,0 +1,77 @@
+.subckt level_loop v1p v1n ibias1 ibias2 vnref test_en vdd vss
+
+* ENABLE BUFFER
+XBi1 tenb test_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XBi2 tenb test_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XBi3 ten tenb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XBi4 ten tenb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* BIAS
+* Mirrored from OTA1's bias diode (10 uA in W 20), through a switch that opens in filter mode
+XMb1 pbn ibias1 nsw vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=1.45 pd=12.9 ps=12.9
+XSb1 nsw ten vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMb2 pbn pbn vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XSb2 pbn ten vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* V1 COMMON MODE
+* About 100 kohm from each side, so the load across V1 is 5 uS against the shunt's 180 uS
+XSm1 v1p ten rm1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSm2 v1n ten rm2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSm3 v1p tenb rm1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSm4 v1n tenb rm2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRm1 rm1 m vss sky130_fd_pr__res_high_po w=0.35 l=90
+XRm2 rm2 m vss sky130_fd_pr__res_high_po w=0.35 l=90
+
+* RECTIFIER AND REPLICA
+* Followers near weak inversion. The pair's source r rises by about n UT ln I0(a / n UT) for a swing
+* of 2a at V1, and the replica at V1's common mode does not. Bodies on the sources (deep n-well).
+* In filter mode the tails are off and r, q float together above V1. The whole loop then adds 7.8 fF
+* a side to C1, its 2 fF of wire included (caps deck, tt, code 64). Tied to ground, r and q would
+* turn the followers on.
+XMr1 vdd v1p r r sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMr2 vdd v1n r r sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMq vdd m q q sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=1.16 pd=10.3 ps=10.3
+XMtr r ibias1 nsw vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMtq q ibias1 nsw vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=10.3 ps=10.3
+XCr r vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCq q vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XSrq r tenb q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ERROR AMPLIFIER
+* PMOS pair at 7:6, so the output rises once r stands a few mV above q. o integrates onto XCo,
+* and XRz adds the zero that the amplitude's own integration needs.
+XMe pe pbn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMa1 da r pe pe sky130_fd_pr__pfet_01v8_lvt w=14 l=1 nf=7 ad=2.03 as=2.03 pd=18.1 ps=18.1
+XMa2 o q pe pe sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=6 ad=1.74 as=1.74 pd=15.5 ps=15.5
+XMl1 da da vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMl2 o da vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRz o z vss sky130_fd_pr__res_high_po w=0.35 l=188
+XCo z vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCp o vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XSo o tenb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSz z tenb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* OTA2 TEST-MODE CURRENT
+* 25 uA is taken from OTA2's bias node and up to 140 uA put back, steered by o against vnref.
+* At zero amplitude o rests 40 to 90 mV below vnref, so the start gets 60 to 70% of it. Standard-Vt
+* steering devices keep tp high enough for XMi1, whose drain sits near OTA2's bias voltage. LVT ones
+* left it 90 mV at ff and cut the start's share to 40%.
+XMsp nd pbn vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XMsd nd nd vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=1.45 pd=12.9 ps=12.9
+XMs ibias2 nd vss vss sky130_fd_pr__nfet_01v8 w=50 l=1 nf=10 ad=14.5 as=14.5 pd=105 ps=105
+XSnd nd tenb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMit tp pbn vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=0.5 nf=28 ad=40.6 as=40.6 pd=292 ps=292
+XMi1 xi o tp tp sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=23.2 as=23.2 pd=169 ps=169
+XMi2 vss vnref tp tp sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=23.2 as=23.2 pd=169 ps=169
+XSi xi ten ibias2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17 ps=17
+
+* WIRE LOADS
+Cw_r r vss 3f
+Cw_q q vss 3f
+Cw_m m vss 3f
+Cw_o o vss 3f
+Cw_pbn pbn vss 5f
+Cw_tp tp vss 5f
+Cw_xi xi vss 5f
+Cw_nd nd vss 3f
+.ends level_loop

@@ -117,6 +117,7 @@ Each block's shortest bench at the crossings of the specification's ranges, outs
 | cells/biquad_core.spice | three OTAs, four MIM capacitors, test-mode switches, OTA2's test-mode bias, poly shunt, bridge dummy, gate-capacitance copy, cross clamps and a sense-node recovery detector |
 | cells/bias_dac.spice | reference mirrors with a start-up, 8-bit tune DAC, replica for vtune_n, vtune_p and vnref (typed out by cells/bias_dac.py) |
 | cells/comparator.spice | NMOS pair with mirror load and output gates, off and clamped in filter mode |
+| cells/level_loop.spice | test-mode level loop: rectifier and replica at V1, integrating error amplifier, OTA2 bias current steered by it, off in filter mode |
 | cells/tafbiquad.spice | top netlist with the crossed common-mode links |
 | rtl/osc_counter.sv | 40-cycle gate, osc-domain counter, clear, acknowledge and time-out |
 
