@@ -323,9 +323,9 @@ takes the current back until the amplitude holds. The envelope of the oscillatio
 OTA2's excess Gm, so the loop is an integrator around an integrator, and XRz gives the zero that
 keeps it from ringing. In filter mode every tail is switched off, o is held at ground and the
 injection is cut by a series switch, so the supply current at tt is unchanged to four digits
-(operating point, whole circuit, tt), and the power bench reads 1.14 mW at tt. The loop adds 7.8 fF
-a side to C1 in filter mode, 2 fF of it the
-estimated wire to the core (caps deck, tt, code 64, against the circuit without the loop).
+(operating point, whole circuit, tt), and the power bench reads 1.14 mW at tt. The loop adds
+7.8 fF a side to C1 in filter mode, 2 fF of it the estimated wire to the core (caps deck, tt,
+code 64, against the circuit without the loop).
 
 - **Seen:** the first cut (a plain integrator on 0.39 pF, o steering a 50 uA NMOS pair that took
   current out of ibias2 against OTA1's bias voltage) overshot to 226 mV, collapsed to 18 mV and
@@ -361,10 +361,10 @@ estimated wire to the core (caps deck, tt, code 64, against the circuit without 
   on m was removed and 0.1 pF at o puts a pole near 8 MHz after the zero. The V1 loop in test mode
   now reads 45.5, 50.6 and 54.8 deg at ss, tt and ff, still below its former figures (cmloop,
   extracted core).
-- **Stability:** the bench's V1 record (peak of each 200 ns window) rises to 156 mV at tt, 346 mV
-  at ss and 131 mV at ff within 500 ns of test mode and falls without undershoot to its final
-  level, which it holds within 1 mV from 1.2 us at tt, 1.4 us at ss and 1.4 us at ff to the end of
-  the 4.4 us run (ff_high_lv: 164 mV, then 71 mV from 1.4 us). The count gate opens at 1.5 us.
+- **Stability:** the bench's V1 record (peak of each 200 ns window) rises to 156 mV at tt, 262 mV
+  at ss and 142 mV at ff within 500 ns of test mode and falls without undershoot to its final
+  level, which it holds within 2 mV from 1.2 us at tt and ff and 1.4 us at ss to the end of the
+  4.4 us run (ff_high_lv: 164 mV, then 71 mV from 1.4 us). The count gate opens at 1.5 us.
 
 .. list-table:: Test mode with the level loop, factor from make count-factor (testmode, startmargin
    and cmloop benches, extracted core)
@@ -381,7 +381,7 @@ estimated wire to the core (caps deck, tt, code 64, against the circuit without 
    * - ss
      - 79
      - 2.02
-     - 460
+     - 480
      - 0.791
      - 54
      - 79, 0.93%
@@ -397,7 +397,7 @@ estimated wire to the core (caps deck, tt, code 64, against the circuit without 
    * - ff
      - 163
      - 1.65
-     - 462
+     - 329
      - 0.766
      - 92
      - 77, 1.70%
@@ -420,8 +420,8 @@ estimated wire to the core (caps deck, tt, code 64, against the circuit without 
      -
 
 - **Status:** start_margin, count_error and osc_start are met at ss, tt and ff on the extracted
-  core. The testmode runs at ss, ff and ff, 85 C, 1.62 V came before attempt 5 (the pole at o),
-  which changes no operating point, and their count errors are given against the final factor. The amplitude rises with temperature, because the threshold is n UT ln(7/6) in the error
+  core. The testmode run at ff, 85 C, 1.62 V came before attempt 5 (the pole at o), which changes
+  no operating point, and its count error is given against the final factor. The amplitude rises with temperature, because the threshold is n UT ln(7/6) in the error
   pair, and reaches 100 mV at ff, 85 C, 1.62 V. fosc/fc still falls from 0.791 at ss to 0.766 at ff,
   so holding V1 near 80 mV did not remove the spread that the earlier entries put on the amplitude.
   pm_v1_test misses at ss. At ff_high_lv the trim sits at code 255 and OTA2 gives only 349 uS
