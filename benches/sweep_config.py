@@ -19,7 +19,8 @@ def bench_blocks(text, names):
 def main():
     base, source, *names = sys.argv[1:]
     text = Path(base).read_text()
-    tomllib.loads(text)
+    present = {bench["name"] for bench in tomllib.loads(text).get("bench", [])}
+    names = [name for name in names if name not in present]
     print(text.rstrip() + "\n\n# BENCHES ADDED FOR THE CROSSINGS RUN")
     for block in bench_blocks(Path(source).read_text(), names):
         print(block)

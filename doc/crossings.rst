@@ -17,8 +17,8 @@ blocks as follows:
 - startmargin: OTA2's test-mode bias and the shunt against every loss at V1 and Vout, at small
   signal.
 
-The trim bench also runs in CI at ss_low, ff_high and ff_high_lv (ff, 85 C, 1.62 V, high
-passives), as rows of signoff/crossings.toml.
+The trim and startmargin benches also run in CI at ss_low, ff_high and ff_high_lv (ff, 85 C,
+1.62 V, high passives), as rows of signoff/crossings.toml.
 
 The startmargin bench joined the list after the run below. Its figures at ss_low, ff_high and
 ff_high_lv (1.31, 1.25 and 1.16 against 1.4) were taken one corner at a time through a copy of
@@ -114,11 +114,12 @@ What the runs show
 Test mode with the level loop
 -----------------------------
 
-The testmode and startmargin benches ran again at the two fast crossings once the level loop was
-in place, with the core extracted: ff, 85 C, 1.62 V through ``signoff sim`` on
-signoff/tafbiquad.toml, and ff_high_lv through a copy of signoff/crossings.toml with both benches
-added. The failures document (test-mode level loop) lists the figures. At ff, 85 C, 1.62 V the
-count error is 2.91% (count 76, fosc/fc 0.759) and the start margin 1.63, so the earlier 4.7% no
-longer stands in signoff/pending. V1 swings 100 mV there. At ff_high_lv the trim sits at code
-255, the count error is 1.61% (count 74, fosc/fc 0.773) with 71 mV at V1, but the start margin is
-1.28, which is listed in signoff/pending.
+The testmode and startmargin benches ran again at the fast crossings once the level loop was in
+place, with the core extracted: ff, 85 C, 1.62 V through ``signoff sim`` on
+signoff/tafbiquad.toml, and the three passives crossings through a copy of signoff/crossings.toml
+with the startmargin bench added. The failures document (test-mode level loop) lists the
+figures. On the loop's own branch, before the core was rewired, ff_high_lv trimmed at code 255 and
+its start margin was 1.28. On the merged circuit it trims at code 210 and the margin is 1.83, with
+1.86 at ss_low and 1.92 at ff_high, so the startmargin bench now runs at these crossings as a row
+of signoff/crossings.toml. At ff, 85 C, 1.62 V the count error is 3.85% (count 74, fosc/fc 0.749)
+and V1 swings 106 mV, and both are listed in signoff/pending.
