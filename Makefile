@@ -47,12 +47,17 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side, because the small ones use few cores, and their logs print
-# in order once all have finished.
+# in order once all have finished. The whole circuit's configuration holds the longest chain of
+# benches and then its faults, so the others run at a lower priority and fill the cores it leaves.
+LONGEST_CONFIG := signoff/tafbiquad.toml
+
 signoff: build
 	@mkdir -p build/logs; status=0; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  ( signoff run $$config >build/logs/$$name.log 2>&1; echo $$? >build/logs/$$name.status ) & \
+	  priority=5; [ $$config = $(LONGEST_CONFIG) ] && priority=0; \
+	  ( nice -n $$priority signoff run $$config >build/logs/$$name.log 2>&1; \
+	    echo $$? >build/logs/$$name.status ) & \
 	done; wait; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \

@@ -37,7 +37,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(inp) v(inn) v(outp) v(outn) v(osc) v(done) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
-tran 0.1n 4.4u 0 0.1n
+* A 0.2 ns step gives 130 points a period. At tt it moved fosc by 0.01% and V1 by 0.03% against
+* 0.1 ns, with the same count, in two thirds of the time.
+tran 0.2n 4.4u 0 0.2n
 let vout = v(outp) - v(outn)
 wrdata vout.txt vout
 let v1 = v(inp) - v(inn)

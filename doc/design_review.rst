@@ -141,8 +141,8 @@ Findings
      - DAC reference and units in strong inversion, replica diodes of 17 and 35 um2 at the
        triodes' length, a larger vnref triode, triode overdrive of about 0.2 V at code 0 at ss.
      - fcmatch bench in signoff/mismatch.toml (30 samples at ss); trimyield.
-     - met on the extracted core: 1.28% at code 79 at ss (fcmatch, 30 samples, signoff sim),
-       1.15% on the schematic, after the OTA bias mirrors in the DAC went to L 4 and the replica
+     - met on the extracted core: 1.30% at code 64 at ss on the merged circuit (fcmatch, 30
+       samples, signoff sim), after the OTA bias mirrors in the DAC went to L 4 and the replica
        to half the OTA's current. The OTA's own mirrors now lead the spread (failures document,
        Cutoff mismatch).
    * - P5
@@ -175,9 +175,10 @@ Findings
        only, so C1 is the same in both modes.
      - caps bench (C1 and C2 in both modes, printed at each corner); testmode bench (osc_start,
        count_error, fosc_ratio, v1_amp_mv).
-     - osc_start met at every corner. C1 moves by -1.0% to +0.2% at the trimmed codes and C2 by
-       under 1% (caps bench, 7-bit trim). count_error stays open at ff, where fosc/fc falls
-       below its tt value by about 4% (signoff/pending).
+     - met at ss, tt and ff on the extracted core: C1 moves by +0.90, -0.82 and -0.86% between
+       the modes (caps bench), osc_start and count_error hold with the level loop, fosc/fc 0.78 at
+       ss and 0.75 at ff (testmode bench, signoff sim). At ff, 85 C, 1.62 V the count error is
+       3.85%, listed in signoff/pending.
    * - F5
      - Found on the first circuit. IM3 falls with the code, -48.3 dBc at code 7 to -37.4 at code
        112 at tt, and is 6.6 dB worse at ss.
@@ -217,10 +218,14 @@ Findings
      - The amplitude rule and the start margin cannot both hold with a degenerated quarter-current
        OTA2.
      - critical
-     - OTA2's triodes bypassed in test mode, a linear poly shunt near Gm2'/1.6.
-     - testmode bench (v1_amp_mv) at every corner.
-     - open: start margins of 1.23 to 1.34 at ss, tt and ff with Vout live (D3), and V1 swings
-       163 mV at tt against a third of OTA1's range (about 100 mV).
+     - OTA2's triodes bypassed in test mode, a linear poly shunt, and a slow level loop on
+       OTA2's test-mode bias (cells/level_loop.spice) that raises the start current and holds V1
+       near 80 mV.
+     - testmode bench (v1_amp_mv) at every corner; startmargin bench at ss, tt, ff and the
+       crossings; cmloop (pm_v1_test, pm_out_test) with the loop in place.
+     - open at one crossing: V1 holds 54, 81 and 89 mV at ss, tt and ff, with start margins of
+       2.03, 2.03 and 1.60 and 1.83 or more at the crossings, but 106 mV at ff, 85 C, 1.62 V
+       (extracted core, signoff sim). Listed in signoff/pending.
    * - P2
      - OTA2's overlaps bridge V1 in test mode and the series switches add a Ron term.
      - high
@@ -288,10 +293,91 @@ reported.
      - More test-mode Gm from OTA2 with a slow level loop on the shunt.
      - startmargin bench (row start_margin, own row in signoff/tafbiquad.toml) at ss, tt and ff;
        at ss_low, ff_high and ff_high_lv through a scratch copy of signoff/crossings.toml.
-     - open: 1.33, 1.34 and 1.23 at ss, tt and ff and 1.31, 1.25 and 1.16 at the crossings, with
-       Vout live (startmargin bench, schematic). More Gm met 1.4 but raised the count error at ff
-       to 4.5% or more, with and without a first level loop (doc/failures.rst, Test-mode start
-       margin with Vout live). Listed in signoff/pending.
+     - met with the level loop: 2.03, 2.03 and 1.60 at ss, tt and ff, and 1.86, 1.92 and 1.83 at
+       ss_low, ff_high and ff_high_lv, now a row of signoff/crossings.toml (startmargin bench,
+       extracted core). Before the loop it was 1.23 to 1.34, and more Gm without the loop raised
+       the count error at ff to 4.5% or more (failures document, Test-mode start margin with Vout
+       live).
+
+Review of the level loop
+------------------------
+
+The test-mode level loop was reviewed by one reviewer with no part in it, who read the
+specification, the plan, the design review, the loop's netlist and how it is wired, its entry in
+the failures document and the benches that use it. It ran its own decks on the schematic core
+with the kit's mismatch models, fixed seeds and one thread (whole circuit in test mode at tt, 20
+seeds, and the loop alone with an ideal drive at V1, 40 seeds at tt and at ss). It did not read
+the bias DAC in detail, the comparator, the RTL, the trimyield and latch benches, and did not run
+the extracted core, ff under mismatch or the counter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 22 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - L1
+     - The actuator can cut OTA2 below its start. With o at vdd OTA2's tail is 11.2 uA at tt and
+       7.2 uA at ss, start margins 0.865 and 0.776. The dead zone at zero amplitude (the pair's
+       7:6 and r 5 to 6 mV below q) is about as wide as the spread of r - q (4.1 mV, one sigma).
+       At tt seed 4 grew to 218 mV and decayed to 3 mV, and seed 18 fell to 22 mV.
+     - fault
+     - The fixed sink XMs from 25 to 12.5 uA, so the loop's floor on OTA2's current rises by
+       about 3.4 uA. A dead zone set by a deliberate offset of four sigma needs larger followers,
+       which load C1 differently in the two modes, so it was not done.
+     - the review's decks for seeds 4 and 18 at tt; testmode, startmargin and cmloop benches.
+     - FILL_L1
+   * - L2
+     - The amplitude exceeds a third of OTA1's range. It follows n UT and, because the loop's
+       gain is finite, the level that o must reach: 106 mV at ff, 85 C, 1.62 V, and 132 mV in
+       seed 8 at tt (one sigma of 42 mV for the loop alone at tt).
+     - fault
+     - A threshold from an I R drop instead of n UT and more gain in the error amplifier.
+     - testmode bench (v1_amp_mv), printed at every corner.
+     - FILL_L2
+   * - L3
+     - The count error at ff, 1.62 V follows fosc/fc (0.749) and one count of quantisation.
+     - risk
+     - As L2.
+     - testmode bench at ff, 85 C, 1.62 V (signoff sim).
+     - FILL_L3
+   * - L4
+     - osc_start was taken against the settled envelope of the last 20 periods, so a dying
+       oscillation (seed 4 settles near 3 mV) passed.
+     - risk
+     - The oscillation measurement now fails when the settled envelope is under a tenth of its
+       peak or still moves by more than 20% over the last 20 periods.
+     - unit tests of the oscillation measurement (dying and still-falling records).
+     - fixed in the measurement. testmode on mismatch samples is not run in CI, because it takes
+       about 6 minutes a sample, and is listed in signoff/pending.
+   * - L5
+     - The start overshoots to about 250 mV at tt for about 400 ns, and low-amplitude samples
+       settle more slowly.
+     - risk
+     - A preset of o near a margin of 1.4, or a stated wait before the count.
+     - testmode bench, whose count starts 1.0 us after test mode is asserted (1.5 us into the
+       record).
+     - open. The nominal runs settle about 0.7 to 0.9 us after test mode is asserted. The wait
+       goes into the datasheet.
+   * - L6
+     - cmloop breaks the loops at the zero-amplitude operating point, where OTA2 runs at about
+       36 uA at tt. Once the oscillation settles OTA2 runs at about 15 uA, which is not measured.
+     - risk
+     - cmloop also with o forced to its settled level.
+     - not yet run.
+     - open, listed in signoff/pending.
+   * - L7
+     - The loop adds 5.0 to 5.6 fF a side to V1 in filter mode and 12.3 to 13.7 fF in test mode,
+       about 0.5% of C1 between the modes. In test mode the supply reads 1.55 mW at tt, of which
+       the loop takes about 160 uA.
+     - remark
+     - none needed. The specification has no row for test-mode power.
+     - caps bench (C1 in both modes).
+     - noted. C1 changes by +0.90, -0.82 and -0.86% between the modes with the loop in place.
 
 Headroom windows
 ----------------

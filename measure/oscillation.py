@@ -6,6 +6,12 @@ from measure import MeasureError, emit, in_dir, run_cli, run_dir, time_record, w
 
 PERIODS = 20
 
+# A settled envelope moves by less than this share of its mean over the last periods
+SETTLED_SPREAD = 0.2
+
+# An oscillation whose settled envelope is under this share of its peak is dying, not started
+DECAY_SHARE = 0.1
+
 
 def rising_crossings(t, x, level):
     t, x = time_record(t, x)
@@ -50,7 +56,12 @@ def settled_envelope(t, x, periods=PERIODS):
         if not np.any(window):
             raise MeasureError("a settled period holds no sample")
         envelope.append(np.max(deviation[window]))
-    return mean, np.array(envelope)
+    envelope = np.array(envelope)
+    spread = (np.max(envelope) - np.min(envelope)) / np.mean(envelope)
+    if spread > SETTLED_SPREAD:
+        raise MeasureError(f"the envelope moves by {100 * spread:.0f}% over the last {periods} "
+                           "periods, so the oscillation has not settled")
+    return mean, envelope
 
 
 def amplitude(t, x, periods=PERIODS):
@@ -72,6 +83,10 @@ def start_time(t, x, t_on, periods=PERIODS):
     half = np.mean(envelope) / 2
     if not half > 0:
         raise MeasureError("settled amplitude is zero")
+    peak = np.max(deviation)
+    if 2 * half < DECAY_SHARE * peak:
+        raise MeasureError(f"the envelope settles at {2 * half:.3g}, under a tenth of its peak "
+                           f"{peak:.3g}, so the oscillation is dying")
 
     # FIRST SAMPLE AT HALF AMPLITUDE
     # A node already at half amplitude when test mode is asserted is a

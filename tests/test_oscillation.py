@@ -100,6 +100,24 @@ def test_start_time_needs_settled_periods():
         oscillation.start_time(t, growing(t, 100e-9, 300e-9), 100e-9)
 
 
+def decaying(t, t_on, mean=0.9, peak=0.2, floor=3e-3, fall=300e-9):
+    envelope = floor + (peak - floor) * np.exp(-np.clip(t - t_on - 200e-9, 0, None) / fall)
+    envelope = np.where(t < t_on + 200e-9, peak * (t - t_on).clip(0) / 200e-9, envelope)
+    return mean + envelope * np.sin(2 * np.pi * FOSC * (t - t_on))
+
+
+def test_dying_oscillation_has_no_start_time():
+    t = jittered_time(4e-6)
+    with pytest.raises(MeasureError, match="dying"):
+        oscillation.start_time(t, decaying(t, 100e-9), 100e-9)
+
+
+def test_oscillation_still_falling_has_no_amplitude():
+    t = jittered_time(2e-6)
+    with pytest.raises(MeasureError, match="not settled"):
+        oscillation.amplitude(t, decaying(t, 100e-9, floor=0, fall=600e-9))
+
+
 # COMMAND LINE
 def test_command_line(tmp_path):
     t = jittered_time(2e-6)
