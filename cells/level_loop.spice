@@ -54,15 +54,13 @@ XSo o tenb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.
 XSz z tenb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * OTA2 TEST-MODE CURRENT
-* 12.5 uA is taken from OTA2's bias node and up to 140 uA put back, steered by o against vnref.
-* The smaller sink leaves OTA2 more current with o at vdd, for samples whose offset lifts o at zero
-* amplitude. At 25 uA two of 20 mismatch samples at tt stopped oscillating, and both now hold.
+* 25 uA is taken from OTA2's bias node and up to 140 uA put back, steered by o against vnref.
 * At zero amplitude o rests 40 to 90 mV below vnref, so the start gets 60 to 70% of it. Standard-Vt
 * steering devices keep tp high enough for XMi1, whose drain sits near OTA2's bias voltage. LVT ones
 * left it 90 mV at ff and cut the start's share to 40%.
 XMsp nd pbn vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
 XMsd nd nd vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=1.45 pd=12.9 ps=12.9
-XMs ibias2 nd vss vss sky130_fd_pr__nfet_01v8 w=25 l=1 nf=5 ad=7.25 as=7.25 pd=52.5 ps=52.5
+XMs ibias2 nd vss vss sky130_fd_pr__nfet_01v8 w=50 l=1 nf=10 ad=14.5 as=14.5 pd=105 ps=105
 XSnd nd tenb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMit tp pbn vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=0.5 nf=28 ad=40.6 as=40.6 pd=292 ps=292
 XMi1 xi o tp tp sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=23.2 as=23.2 pd=169 ps=169

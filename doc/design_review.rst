@@ -223,9 +223,9 @@ Findings
        near 80 mV.
      - testmode bench (v1_amp_mv) at every corner; startmargin bench at ss, tt, ff and the
        crossings; cmloop (pm_v1_test, pm_out_test) with the loop in place.
-     - open at one crossing: V1 holds 54, 81 and 89 mV at ss, tt and ff, with start margins of
-       2.03, 2.03 and 1.60 and 1.83 or more at the crossings, but 106 mV at ff, 85 C, 1.62 V
-       (extracted core, signoff sim). Listed in signoff/pending.
+     - open: the start margin holds at every corner and crossing, but V1 holds 62, 94 and 106 mV
+       at ss, tt and ff and 120 mV at ff, 85 C, 1.62 V once the loop's floor was raised (review
+       of the level loop, L1 and L2). Listed in signoff/pending.
    * - P2
      - OTA2's overlaps bridge V1 in test mode and the series switches add a Ron term.
      - high
@@ -330,7 +330,8 @@ the extracted core, ff under mismatch or the counter.
        about 3.4 uA. A dead zone set by a deliberate offset of four sigma needs larger followers,
        which load C1 differently in the two modes, so it was not done.
      - the review's decks for seeds 4 and 18 at tt; testmode, startmargin and cmloop benches.
-     - FILL_L1
+     - fixed for the two samples that stopped (87 and 96 mV after the fix, the review's decks,
+       schematic core). Not run on mismatch samples at ss. Listed in signoff/pending.
    * - L2
      - The amplitude exceeds a third of OTA1's range. It follows n UT and, because the loop's
        gain is finite, the level that o must reach: 106 mV at ff, 85 C, 1.62 V, and 132 mV in
@@ -338,7 +339,8 @@ the extracted core, ff under mismatch or the counter.
      - fault
      - A threshold from an I R drop instead of n UT and more gain in the error amplifier.
      - testmode bench (v1_amp_mv), printed at every corner.
-     - FILL_L2
+     - open: 62, 94 and 106 mV at ss, tt and ff and 120 mV at ff, 85 C, 1.62 V after the floor of
+       L1 (testmode bench, extracted core). Listed in signoff/pending.
    * - L3
      - The count error at ff, 1.62 V follows fosc/fc (0.749) and one count of quantisation.
      - risk

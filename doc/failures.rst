@@ -436,7 +436,9 @@ code 64, against the circuit without the loop).
 
 - **After the merge:** the table above came from the loop's own branch, before the core was
   rewired. On the merged circuit, with XCp at 14 um and the factor taken again at tt by make
-  count-factor (1.3002), the benches read (signoff sim, one corner each, extracted core):
+  count-factor (1.3002), the benches read as below (extracted core). The ss and ff rows of the
+testmode and startmargin benches are from the CI run of 1ef880f, the others from signoff sim at one
+corner each.
 
   .. list-table::
      :header-rows: 1
@@ -454,14 +456,14 @@ code 64, against the circuit without the loop).
        - 289
        - 0.782
        - 54
-       - FILL_SS
+       - 79, 2.66%
      * - ff
        - 149
        - 1.60
        - 241
        - 0.753
        - 89
-       - FILL_FF
+       - 75, 2.65%
      * - ff, 85 C, 1.62 V
        - 144
        - 
@@ -477,19 +479,66 @@ code 64, against the circuit without the loop).
        - 
        - 
 
-  The start margins at tt and at the crossings are 2.03 and 1.83 or more. The tt row of the
-  testmode bench is printed by the CI run that the README names.
+  At tt the same CI run gave code 110, start margin 2.03, 263 ns, fosc/fc 0.769, 81 mV and a count
+  of 76 (1.05%). The start margins at the crossings are 1.83 or more.
+- **Seen in review:** the independent review of the loop (design review, Review of the level
+  loop, L1) ran the whole circuit in test mode on 20 mismatch samples at tt (schematic core). With
+  o at vdd the loop left OTA2 11.2 uA at tt and 7.2 uA at ss, below its start (margins 0.865 and
+  0.776). In seed 4 the offset of r against q lifted o at zero amplitude, V1 grew to 218 mV and
+  decayed to 3 mV, and seed 18 fell to 22 mV and was still falling. osc_start had passed on such a
+  record, because it was taken against the settled envelope.
+- **Fix (floor):** the fixed sink XMs from 25 to 12.5 uA, so the loop's floor on OTA2's current is
+  about 3.4 uA higher at every o. The same decks for seeds 4 and 18 now hold at 87 and 96 mV. The
+  oscillation measurement now fails a record whose settled envelope is under a tenth of its peak
+  or still moves by more than 20% over the last 20 periods. With the factor taken again at tt
+  (1.2979), the benches read (extracted core, signoff sim at one corner each, scratch copy for ss,
+  ff and ff, 85 C, 1.62 V):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - start_ns
+       - fosc/fc
+       - V1 (mV peak)
+       - count
+     * - ss
+       - 267
+       - 0.783
+       - 62
+       - 79
+     * - tt
+       - 249
+       - 0.770
+       - 94
+       - 77
+     * - ff
+       - 230
+       - 0.752
+       - 106
+       - 75
+     * - ff, 85 C, 1.62 V
+       - 233
+       - 0.748
+       - 120
+       - 75
+
+  The start margin at ff rose from 1.60 to 1.71 and pm_v1_test at ss from 53.9 to 54.8 deg
+  (startmargin and cmloop benches). The raised floor costs amplitude, because the loop's gain is
+  finite and o now sits higher for the same current. The amplitude is now over a third of OTA1's
+  range at ff as well as at ff, 85 C, 1.62 V. The floor was not run on mismatch samples at ss.
 - **Status:** start_margin, count_error, osc_start and pm_v1_test are met at ss, tt and ff on the
   extracted core, and the start margin at the three crossings of signoff/crossings.toml, where it
-  is now a row. The amplitude rises with temperature, because the threshold is n UT ln(7/6) in
-  the error pair, and at the low supply, because the loop's gain is finite. It reaches 106 mV at
-  ff, 85 C, 1.62 V, against a third of OTA1's range, and the count error there is 3.85%. Both stay
-  in signoff/pending after attempts 6 to 8. fosc/fc still falls from 0.78 at ss to 0.75 at ff, so
-  holding V1 near 80 mV did not remove the spread that the earlier entries put on the amplitude.
-  The dead zone at zero amplitude rests on the pair's 7:6 ratio and on the rectifier's offset
-  against the replica (r sits 5 to 6 mV below q at every corner, operating points). The latch
-  bench runs the loop in test mode on 250 mismatch samples at ss, and its amplitude was not run
-  on mismatch samples.
+  is now a row. The amplitude rises with temperature, because the threshold is n UT ln(7/6) in the
+  error pair, and at the low supply, because the loop's gain is finite. Before the floor it
+  reached 106 mV at ff, 85 C, 1.62 V with a count error of 3.85% there, and after it 106 mV at ff
+  and 120 mV at ff, 85 C, 1.62 V. The amplitude stays in signoff/pending after attempts 6 to 8 and
+  the floor. fosc/fc still falls from 0.78 at ss to 0.75 at ff, so the level loop did not remove
+  the spread that the earlier entries put on the amplitude. The dead zone at zero amplitude rests
+  on the pair's 7:6 ratio and on the rectifier's offset against the replica (r sits 5 to 6 mV
+  below q at every corner, operating points). The latch bench runs the loop in test mode on 250
+  mismatch samples at ss. The testmode bench was run on mismatch samples only by the review and
+  for seeds 4 and 18 at tt after the floor.
 
 IM3 at ss
 ---------
