@@ -223,9 +223,10 @@ Findings
        near 80 mV.
      - testmode bench (v1_amp_mv) at every corner; startmargin bench at ss, tt, ff and the
        crossings; cmloop (pm_v1_test, pm_out_test) with the loop in place.
-     - open: the start margin holds at every corner and crossing, but V1 holds 62, 94 and 106 mV
-       at ss, tt and ff and 120 mV at ff, 85 C, 1.62 V once the loop's floor was raised (review
-       of the level loop, L1 and L2). Listed in signoff/pending.
+     - open at one crossing: the start margin holds at every corner and crossing, and V1 holds
+       54, 81 and 89 mV at ss, tt and ff, but 106 mV at ff, 85 C, 1.62 V (review of the level
+       loop, L2). The loop's dead zone under mismatch is open too (L1). Listed in
+       signoff/pending.
    * - P2
      - OTA2's overlaps bridge V1 in test mode and the series switches add a Ron term.
      - high
@@ -326,12 +327,14 @@ the extracted core, ff under mismatch or the counter.
        7:6 and r 5 to 6 mV below q) is about as wide as the spread of r - q (4.1 mV, one sigma).
        At tt seed 4 grew to 218 mV and decayed to 3 mV, and seed 18 fell to 22 mV.
      - fault
-     - The fixed sink XMs from 25 to 12.5 uA, so the loop's floor on OTA2's current rises by
-       about 3.4 uA. A dead zone set by a deliberate offset of four sigma needs larger followers,
-       which load C1 differently in the two modes, so it was not done.
+     - Tried: the fixed sink XMs from 25 to 12.5 uA, so the loop's floor on OTA2's current rises
+       by about 3.4 uA. A dead zone set by a deliberate offset of four sigma needs larger
+       followers, which load C1 differently in the two modes, and is not yet done.
      - the review's decks for seeds 4 and 18 at tt; testmode, startmargin and cmloop benches.
-     - fixed for the two samples that stopped (87 and 96 mV after the fix, the review's decks,
-       schematic core). Not run on mismatch samples at ss. Listed in signoff/pending.
+     - open. The raised floor held the two samples that stopped (87 and 96 mV, the review's
+       decks, schematic core) but split the common modes by 356 mV in test mode on latch sample
+       246 at ss (CI run of 945ad9c), so the sink is back at 25 uA (failures document, Test-mode
+       level loop, attempt 9). Listed in signoff/pending.
    * - L2
      - The amplitude exceeds a third of OTA1's range. It follows n UT and, because the loop's
        gain is finite, the level that o must reach: 106 mV at ff, 85 C, 1.62 V, and 132 mV in
@@ -339,14 +342,16 @@ the extracted core, ff under mismatch or the counter.
      - fault
      - A threshold from an I R drop instead of n UT and more gain in the error amplifier.
      - testmode bench (v1_amp_mv), printed at every corner.
-     - open: 62, 94 and 106 mV at ss, tt and ff and 120 mV at ff, 85 C, 1.62 V after the floor of
-       L1 (testmode bench, extracted core). Listed in signoff/pending.
+     - open: 54, 81 and 89 mV at ss, tt and ff and 106 mV at ff, 85 C, 1.62 V (testmode bench,
+       extracted core). The raised floor of L1 gave 62, 94, 106 and 120 mV. Listed in
+       signoff/pending.
    * - L3
      - The count error at ff, 1.62 V follows fosc/fc (0.749) and one count of quantisation.
      - risk
      - As L2.
      - testmode bench at ff, 85 C, 1.62 V (signoff sim).
-     - FILL_L3
+     - open: 3.85% (count 74, fosc/fc 0.749, testmode bench, signoff sim, extracted core).
+       Listed in signoff/pending.
    * - L4
      - osc_start was taken against the settled envelope of the last 20 periods, so a dying
        oscillation (seed 4 settles near 3 mV) passed.

@@ -487,11 +487,12 @@ corner each.
   0.776). In seed 4 the offset of r against q lifted o at zero amplitude, V1 grew to 218 mV and
   decayed to 3 mV, and seed 18 fell to 22 mV and was still falling. osc_start had passed on such a
   record, because it was taken against the settled envelope.
-- **Fix (floor):** the fixed sink XMs from 25 to 12.5 uA, so the loop's floor on OTA2's current is
-  about 3.4 uA higher at every o. The same decks for seeds 4 and 18 now hold at 87 and 96 mV. The
-  oscillation measurement now fails a record whose settled envelope is under a tenth of its peak
-  or still moves by more than 20% over the last 20 periods. With the factor taken again at tt
-  (1.2979), the benches read (extracted core, signoff sim at one corner each, scratch copy for ss,
+- **Measurement:** the oscillation measurement now fails a record whose settled envelope is
+  under a tenth of its peak or still moves by more than 20% over the last 20 periods, so a dying
+  oscillation no longer passes osc_start (unit tests of the measurement).
+- **Attempt 9 (not kept):** the fixed sink XMs from 25 to 12.5 uA, so the loop's floor on OTA2's
+  current is about 3.4 uA higher at every o. The same decks for seeds 4 and 18 then held at 87 and
+  96 mV. With the factor taken again at tt (1.2979), the benches read (extracted core, signoff sim at one corner each, scratch copy for ss,
   ff and ff, 85 C, 1.62 V):
 
   .. list-table::
@@ -526,19 +527,23 @@ corner each.
   The start margin at ff rose from 1.60 to 1.71 and pm_v1_test at ss from 53.9 to 54.8 deg
   (startmargin and cmloop benches). The raised floor costs amplitude, because the loop's gain is
   finite and o now sits higher for the same current. The amplitude is now over a third of OTA1's
-  range at ff as well as at ff, 85 C, 1.62 V. The floor was not run on mismatch samples at ss.
+  range at ff as well as at ff, 85 C, 1.62 V. The CI run of 945ad9c then failed the latch bench:
+  sample 246 at ss split the common modes by 356 mV in test mode (173 mV with the 25 uA sink),
+  with vn1 - vn3 at 262 mV, past the recovery detector's threshold of about +192 mV. The sink is
+  back at 25 uA. A floor that keeps OTA2 above its start under mismatch must leave the common
+  modes alone, which needs a dead zone set by a deliberate offset rather than by the pair's ratio.
 - **Status:** start_margin, count_error, osc_start and pm_v1_test are met at ss, tt and ff on the
   extracted core, and the start margin at the three crossings of signoff/crossings.toml, where it
   is now a row. The amplitude rises with temperature, because the threshold is n UT ln(7/6) in the
-  error pair, and at the low supply, because the loop's gain is finite. Before the floor it
-  reached 106 mV at ff, 85 C, 1.62 V with a count error of 3.85% there, and after it 106 mV at ff
-  and 120 mV at ff, 85 C, 1.62 V. The amplitude stays in signoff/pending after attempts 6 to 8 and
-  the floor. fosc/fc still falls from 0.78 at ss to 0.75 at ff, so the level loop did not remove
-  the spread that the earlier entries put on the amplitude. The dead zone at zero amplitude rests
-  on the pair's 7:6 ratio and on the rectifier's offset against the replica (r sits 5 to 6 mV
-  below q at every corner, operating points). The latch bench runs the loop in test mode on 250
-  mismatch samples at ss. The testmode bench was run on mismatch samples only by the review and
-  for seeds 4 and 18 at tt after the floor.
+  error pair, and at the low supply, because the loop's gain is finite. It reaches 106 mV at ff,
+  85 C, 1.62 V, with a count error of 3.85% there, and stays in signoff/pending after attempts 6
+  to 9. fosc/fc still falls from 0.78 at ss to 0.75 at ff, so the level loop did not remove the
+  spread that the earlier entries put on the amplitude. The dead zone at zero amplitude rests on
+  the pair's 7:6 ratio and on the rectifier's offset against the replica (r sits 5 to 6 mV below q
+  at every corner, operating points), and two of the review's 20 samples at tt stopped
+  oscillating. That fault stays open in signoff/pending. The latch bench runs the loop in test
+  mode on 250 mismatch samples at ss, and the testmode bench was run on mismatch samples only by
+  the review and for seeds 4 and 18 at tt.
 
 IM3 at ss
 ---------

@@ -23,40 +23,42 @@ counter reads that oscillation against a 20 MHz clock, so a tester can read the 
 
 ## Results
 
-Every figure below comes from the CI run of a clean clone of 14fad74 (`.ci/run`, 28 minutes on 8
-cores), with the core simulated as extracted from its layout (capacitance only) and the bias DAC
-and comparator from their schematics. Corners are ss (1.62 V, -40 C, high passives), tt (1.8 V,
-27 C) and ff (1.98 V, 85 C, low passives); the crossings ss_low, ff_high and ff_high_lv are the
-corners of signoff/crossings.toml. The rows that miss stand in signoff/pending with their reasons.
-That run failed as a whole: the core's own configuration judged its row against the undrawn DAC
-and its planted MIM fault stopped in the build, and the pending list did not yet name the misses
-below. 98ed3f0 changes those three things and nothing in the circuit.
+Every figure below comes from the CI run of a clean clone of c9956b1 (`.ci/run`, 28.6 minutes on 8
+cores, green), with the core simulated as extracted from its layout (capacitance only) and the bias
+DAC, comparator and level loop from their schematics. Corners are ss (1.62 V, -40 C, high
+passives), tt (1.8 V, 27 C) and ff (1.98 V, 85 C, low passives); the crossings ss_low, ff_high and
+ff_high_lv are the corners of signoff/crossings.toml. The rows that miss stand in signoff/pending
+with their reasons, and so do the open findings of the design review.
 
 | row | limit | ss | tt | ff | status |
 |---|---|---|---|---|---|
-| cutoff, trimmed | 47.5 to 52.5 MHz | 50.02 | 49.94 | 50.09 | met |
-| largest trim step | at most 4% | 1.24% | 1.40% | 1.72% | met |
-| cutoff at code 128 | 45 to 55 MHz | | 49.59 | | met |
-| function (150 MHz against 5 MHz) | at least 15 dB | 21.1 | 21.8 | 21.8 | met |
-| input noise at 10 MHz | at most 10 pA/rtHz | 6.94 | 7.69 | 8.20 | met |
-| IM3, two tones of 150 mV | at most -40 dBc | -32.3 | -38.0 | -41.5 | missed, pending |
-| offset sigma, code 0 / 255 (30 samples) | at most 6 mV | 4.25 / 1.82 | | | met |
-| power, filter mode | at most 1.8 mW | | 1.14 | | met |
-| phase margin, V1 loop, filter / test | at least 50 deg | 76.3 / 49.99 | 73.8 / 56.1 | 79.1 / 64.6 | test mode at ss missed, pending |
-| phase margin, Vout loop, filter / test | at least 50 deg | 71.9 / 58.5 | 70.8 / 66.8 | 74.3 / 74.6 | met |
-| powerup | at most 2 us | 0.88 | 0.80 | 0.76 | met |
-| count error | at most 3% | 1.03% | 0.08% | 2.89% | met |
-| oscillation start | at most 1000 ns | 785 | 405 | 449 | met |
+| cutoff, trimmed | 47.5 to 52.5 MHz | 50.03 | 49.93 | 50.09 | met |
+| largest trim step | at most 4% | 1.16% | 1.38% | 1.69% | met |
+| cutoff at code 128 | 45 to 55 MHz | | 52.37 | | met |
+| function (150 MHz against 5 MHz) | at least 15 dB | 21.39 | 22.05 | 22.03 | met |
+| input noise at 10 MHz | at most 10 pA/rtHz | 7.04 | 7.77 | 8.27 | met |
+| IM3, two tones of 150 mV | at most -40 dBc | -33.27 | -39.05 | -43.80 | missed at ss and tt, pending |
+| offset sigma, code 0 / 255 (30 samples) | at most 6 mV | 4.34 / 2.59 | | | met |
+| power, filter mode | at most 1.8 mW | | 1.18 | | met |
+| phase margin, V1 loop, filter / test | at least 50 deg | 78.3 / 53.9 | 75.9 / 59.0 | 80.5 / 64.5 | met |
+| phase margin, Vout loop, filter / test | at least 50 deg | 67.4 / 57.3 | 67.0 / 64.5 | 71.6 / 71.7 | met |
+| powerup | at most 2 us | 0.84 | 0.72 | 0.70 | met |
+| count error | at most 3% | 2.66% | 1.05% | 2.65% | met |
+| oscillation start | at most 1000 ns | 289 | 263 | 241 | met |
+| fosc/fc, V1 amplitude in test mode (printed) | | 0.782, 54 mV | 0.769, 81 mV | 0.752, 89 mV | printed |
 | trim yield (500 samples) | at least 0.97 | 1.0 | | | met |
-| start margin (own row) | at least 1.4 | 1.17 | 1.21 | 1.13 | missed, pending |
-| cutoff at the crossings (own row) | 47.5 to 52.5 MHz | ss_low 49.90 | ff_high 49.99 | ff_high_lv 48.09 (code 255) | met |
-| latch-free power-up, 250 samples (own row) | split at most 200 mV | 119 mV worst | | | met |
-| cutoff spread at code 79, 30 samples (own row) | at most 1.5% | 1.79% | | | missed, pending |
+| start margin (own row) | at least 1.4 | 2.03 | 2.03 | 1.60 | met |
+| cutoff at the crossings (own row) | 47.5 to 52.5 MHz | ss_low 50.05 | ff_high 49.99 | ff_high_lv 50.00 | met |
+| start margin at the crossings (own row) | at least 1.4 | ss_low 1.86 | ff_high 1.92 | ff_high_lv 1.83 | met |
+| latch-free power-up, 250 samples (own row) | split at most 200 mV | 173 mV worst | | | met |
+| cutoff spread at code 64, 30 samples (own row) | at most 1.5% | 1.30% | | | met |
 | model cutoff, logic bench, reset test, flow | | | | | not built, pending |
 
-The core's own row, core_cutoff, read 49.94, 50.02 and 50.09 MHz in that run (the trim bench's
-cutoff above). The crossings' figures for the other benches in doc/crossings.rst come from the
-schematic, before the core was drawn.
+The core's own row, core_cutoff, read 50.03, 49.93 and 50.09 MHz in that run (the trim bench's
+cutoff above). At ff, 85 C, 1.62 V, outside the locked corners, the level loop holds V1 at 106 mV
+and the count error is 3.85% (testmode bench, signoff sim, extracted core), both pending. The
+crossings' figures for the other benches in doc/crossings.rst come from the schematic, before the
+core was drawn.
 
 ## Layout
 
