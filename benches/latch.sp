@@ -10,8 +10,8 @@ XBoard inp inn outp outn ten osc vdd board
 
 .control
 set num_threads=1
-* Gear integration takes the test-mode oscillation in larger steps. On the first 8 samples it gave
-* the same splits to five digits as the trapezoidal rule, in 23% less time.
+* Gear integration takes the test-mode oscillation in larger steps, in 23% less time. Over all 250
+* samples it gave the same worst split as the trapezoidal rule (173.10 mV, sample 246).
 option method=gear
 save v(inp) v(inn) v(outp) v(outn) v(xboard.xdut.vn1) v(xboard.xdut.vn3)
 

@@ -360,8 +360,10 @@ the extracted core, ff under mismatch or the counter.
      - The oscillation measurement now fails when the settled envelope is under a tenth of its
        peak or still moves by more than 20% over the last 20 periods.
      - unit tests of the oscillation measurement (dying and still-falling records).
-     - fixed in the measurement. testmode on mismatch samples is not run in CI, because it takes
-       about 6 minutes a sample, and is listed in signoff/pending.
+     - fixed in the measurement. Run on the review's own records, it now rejects seeds 4 and 18
+       (envelope still moving by 88% and 22%) and still measures the nominal run and seed 8. testmode
+       on mismatch samples is not run in CI, because it takes about 6 minutes a sample, and is
+       listed in signoff/pending.
    * - L5
      - The start overshoots to about 250 mV at tt for about 400 ns, and low-amplitude samples
        settle more slowly.

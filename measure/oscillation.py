@@ -85,8 +85,8 @@ def start_time(t, x, t_on, periods=PERIODS):
         raise MeasureError("settled amplitude is zero")
     peak = np.max(deviation)
     if 2 * half < DECAY_SHARE * peak:
-        raise MeasureError(f"the envelope settles at {2 * half:.3g}, under a tenth of its peak "
-                           f"{peak:.3g}, so the oscillation is dying")
+        raise MeasureError(f"the envelope settles at {2 * half:.3g}, under {DECAY_SHARE:g} of its "
+                           f"peak {peak:.3g}, so the oscillation is dying")
 
     # FIRST SAMPLE AT HALF AMPLITUDE
     # A node already at half amplitude when test mode is asserted is a
