@@ -377,9 +377,14 @@ the extracted core, ff under mismatch or the counter.
      - cmloop breaks the loops at the zero-amplitude operating point, where OTA2 runs at about
        36 uA at tt. Once the oscillation settles OTA2 runs at about 15 uA, which is not measured.
      - risk
-     - cmloop also with o forced to its settled level.
-     - not yet run.
-     - open, listed in signoff/pending.
+     - cmloop also with o held at its settled level. A 2 us test-mode run, started by a 1 uA
+       kick across V1, gives o's mean over its last 400 ns (it must move less than 10 mV against
+       the 400 ns before), and the loops are broken again at the operating point with o held there.
+     - cmloop bench at ss, tt and ff (signoff sim, extracted core), own rows pm_v1_settled and
+       pm_out_settled.
+     - met: 55.4, 62.2 and 69.8 deg at V1 and 50.2, 57.4 and 69.1 deg at the output at ss, tt and
+       ff, with o at 0.282, 0.357 and 0.395 V and V1 at 54, 81 and 81 mV peak. At ss the V1 loop's
+       T is negative at DC, as the output loop's is in both modes at ss and tt.
    * - L7
      - The loop adds 5.0 to 5.6 fF a side to V1 in filter mode and 12.3 to 13.7 fF in test mode,
        about 0.5% of C1 between the modes. In test mode the supply reads 1.55 mW at tt, of which

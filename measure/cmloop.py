@@ -2,7 +2,7 @@ import argparse
 
 import numpy as np
 
-from measure import emit, in_dir, run_cli, run_dir
+from measure import MeasureError, emit, in_dir, run_cli, run_dir, wrdata
 from measure.loopgain import phase_margin, read_probe_runs
 
 # Probe files written by the loop bench and the figure each gives.
@@ -16,7 +16,26 @@ LOOPS = {
     "out_0": "pm_out_deg",
     "v1_1": "pm_v1_test_deg",
     "out_1": "pm_out_test_deg",
+    "v1_2": "pm_v1_settled_deg",
+    "out_2": "pm_out_settled_deg",
 }
+
+# The settled runs hold the level loop's o at its mean over the last 400 ns of the bench's
+# transient. If that mean still moves against the 400 ns before it, the operating point is not the
+# settled one.
+SETTLED_DRIFT_V = 0.01
+
+
+def settled_level(path):
+    """o's held level and V1's peak differential amplitude, checked to have settled."""
+    _, data = wrdata.read(path)
+    try:
+        early, late, peak, trough = (float(data[name][0]) for name in ("o_early", "o_late", "v1_peak", "v1_trough"))
+    except KeyError as missing:
+        raise MeasureError(f"{path}: no vector {missing}") from None
+    if abs(late - early) > SETTLED_DRIFT_V:
+        raise MeasureError(f"o moved from {early:.4f} to {late:.4f} V between the last two 400 ns windows")
+    return late, (peak - trough) / 2
 
 
 def main():
@@ -24,6 +43,9 @@ def main():
     parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR, else the current one)")
     args = parser.parse_args()
     directory = run_dir(args.dir)
+    level, amplitude = settled_level(in_dir(directory, "settled.txt"))
+    emit("o_settled_v", level)
+    emit("v1_settled_mv", 1e3 * amplitude)
     for stem, name in LOOPS.items():
         freq, loop_gain = read_probe_runs(in_dir(directory, f"{stem}_v.txt"), in_dir(directory, f"{stem}_i.txt"))
         # A common-mode loop under unity gain at DC does not hold its node at all, so it has no
