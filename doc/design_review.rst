@@ -190,8 +190,8 @@ Findings
      - im3 bench at every corner; im3 at the highest trimmed code of the crossings (make
        crossings, doc/crossings.rst).
      - open: -33.3 dBc at ss and -39.05 at tt, met at ff with -43.8 (im3 bench, extracted core,
-       CI run of c9956b1), and -39.8 dBc at ff_high, code 173, the highest trimmed code of the
-       crossings (make crossings, schematic).
+       CI run of c9956b1), and -39.5 dBc at ff_high, code 174, the highest trimmed code of the
+       crossings (make crossings on 64c8128, extracted core).
    * - F6
      - Found on the first circuit. The PMOS inputs of OTA1 and OTA3 sit 91 and 52 mV into triode
        at the two-tone peak at ff.

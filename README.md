@@ -57,8 +57,8 @@ with their reasons, and so do the open findings of the design review.
 The core's own row, core_cutoff, read 50.03, 49.93 and 50.09 MHz in that run (the trim bench's
 cutoff above). At ff, 85 C, 1.62 V, outside the locked corners, the level loop holds V1 at 106 mV
 and the count error is 3.85% (testmode bench, signoff sim, extracted core), both pending. The
-crossings' figures for the other benches in doc/crossings.rst come from the schematic, before the
-core was drawn.
+crossings' figures for the other benches in doc/crossings.rst come from a run of make crossings
+on commit 64c8128, extracted core.
 
 ## Layout
 
