@@ -53,7 +53,7 @@ end
 alterparam mode = 1
 reset
 save v(inp) v(inn) v(xboard.xdut.xlevel.o)
-tran 0.2n 2u 0 0.2n
+tran 0.5n 2u 0 0.5n
 let v1 = v(inp) - v(inn)
 meas tran o_early avg v(xboard.xdut.xlevel.o) from=1.2u to=1.6u
 meas tran o_late avg v(xboard.xdut.xlevel.o) from=1.6u to=2u
