@@ -958,3 +958,14 @@ Measurement code
 - **Count factor file unreadable:** the generator wrote the factor as a NumPy scalar's repr,
   which its own loader rejected. It now writes a plain float, and the command-line test covers
   the round trip.
+- **Start taken on an excursion:** on mismatch samples at ss (testmode bench, extracted core,
+  20 samples of a scratch configuration) the test mode first pulls Vout's differential level
+  100 to 140 mV off its settled mean for 200 to 400 ns, and the oscillation grows only after that.
+  osc_start took the first sample at half the settled amplitude, so it read the excursion (233 ns
+  for sample 1, whose oscillation passes half amplitude at 491 ns) and, on three samples, the
+  10 ns spike at the switching instant. The start is now looked for only inside a whole period,
+  between rising edges under 1.5 settled periods apart. On the records of that run the starts
+  read 398 to 689 ns. The nominal ss corner had the same excursion, and its start reads 535 ns
+  where it read 289 ns, while tt, ff, ff at 85 C, 1.62 V and ff_high are unchanged (263, 241, 245
+  and 215 ns, testmode bench, signoff sim, extracted core). Unit tests cover a spike with an
+  excursion, and a burst whose envelope dips under half before it settles.

@@ -12,6 +12,9 @@ SETTLED_SPREAD = 0.2
 # An oscillation whose settled envelope is under this share of its peak is dying, not started
 DECAY_SHARE = 0.1
 
+# Longest gap between rising edges, in settled periods, that still counts as a period
+PERIOD_GAP = 1.5
+
 
 def rising_crossings(t, x, level):
     t, x = time_record(t, x)
@@ -88,12 +91,25 @@ def start_time(t, x, t_on, periods=PERIODS):
         raise MeasureError(f"the envelope settles at {2 * half:.3g}, under {DECAY_SHARE:g} of its "
                            f"peak {peak:.3g}, so the oscillation is dying")
 
-    # FIRST SAMPLE AT HALF AMPLITUDE
-    # A node already at half amplitude when test mode is asserted is a
-    # displaced operating point, not a start, so it gets no answer.
-    first = np.nonzero(deviation >= half)[0][0]
-    if first == 0:
+    # FIRST WHOLE PERIOD AT HALF AMPLITUDE
+    # A node already at half amplitude when test mode is asserted is a displaced operating point,
+    # not a start, so it gets no answer. A spike or a slow excursion after t_on can pass half the
+    # settled amplitude with no oscillation around it, so the start is looked for only inside a
+    # period, between rising edges less than 1.5 settled periods apart.
+    if deviation[0] >= half:
         raise MeasureError(f"the node is {deviation[0]:.3g} from its settled mean at t_on")
+    edges = rising_crossings(t, x, mean)
+    last = _last_edges(edges, periods)
+    period = (last[-1] - last[0]) / periods
+    for begin, end in zip(edges[:-1], edges[1:]):
+        if end - begin > PERIOD_GAP * period:
+            continue
+        reached = np.nonzero((t >= begin) & (t < end) & (deviation >= half))[0]
+        if len(reached):
+            first = reached[0]
+            break
+    else:
+        raise MeasureError("no whole period reaches half the settled amplitude")
     fraction = (half - deviation[first - 1]) / (deviation[first] - deviation[first - 1])
     return t[first - 1] + fraction * (t[first] - t[first - 1]) - t_on
 

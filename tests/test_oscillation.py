@@ -94,6 +94,25 @@ def test_start_time_from_a_displaced_node_fails():
         oscillation.start_time(t, x, 100e-9)
 
 
+def test_start_time_after_a_spike_and_an_excursion():
+    t = jittered_time(2e-6)
+    spike = 0.25 * np.exp(-(((t - 120e-9) / 3e-9) ** 2))
+    excursion = -0.2 * np.exp(-(((t - 300e-9) / 80e-9) ** 2))
+    x = growing(t, 100e-9, 700e-9) + np.where(t >= 100e-9, spike + excursion, 0)
+    start = oscillation.start_time(t, x, 100e-9)
+    assert abs(start - 600e-9) <= 0.5 / FOSC
+
+
+def test_start_time_at_the_first_burst_when_the_envelope_dips_after_it():
+    t = jittered_time(2.5e-6)
+    burst = 0.5 * np.exp(-(((t - 600e-9) / 60e-9) ** 2))
+    envelope = burst + 0.3 / (1 + np.exp(-(t - 1100e-9) / 40e-9))
+    x = 0.9 + envelope * np.sin(2 * np.pi * FOSC * (t - 100e-9))
+    start = oscillation.start_time(t, x, 100e-9)
+    t_half = 600e-9 - 60e-9 * np.sqrt(np.log(0.5 / 0.15))
+    assert abs(start - (t_half - 100e-9)) <= 0.5 / FOSC
+
+
 def test_start_time_needs_settled_periods():
     t = jittered_time(500e-9)
     with pytest.raises(MeasureError):
