@@ -67,7 +67,7 @@ search.
      - 0.70
    * - testmode
      - start (ns)
-     - 289
+     - 535
      - 245
      - 308
      - 215
@@ -100,7 +100,10 @@ What the runs show
 ------------------
 
 - Every block starts at every crossing. The powerup settles within 1 us and the test mode
-  oscillates within 310 ns.
+  oscillates within 540 ns. The start at ss is from a later testmode run at ss with the start
+  taken inside a whole period (failures document, Measurement code), because the run above read
+  289 ns on an excursion of Vout. The ss_low figure was read the former way and was not run
+  again.
 - The trim reaches 50 MHz within 0.1% at all four, with steps of 1.8% or less.
 - IM3 misses -40 dBc at ss (-33.3 dBc) and at ss_low (-34.8), where the locked row already stands
   in signoff/pending, and at ff_high by 0.5 dB (-39.5 dBc at code 174, the highest trimmed code of
