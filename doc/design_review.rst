@@ -335,7 +335,9 @@ the extracted core, ff under mismatch or the counter.
      - open. The raised floor held the two samples that stopped (87 and 96 mV, the review's
        decks, schematic core) but split the common modes by 356 mV in test mode on latch sample
        246 at ss (CI run of 945ad9c), so the sink is back at 25 uA (failures document, Test-mode
-       level loop, attempt 9). Listed in signoff/pending.
+       level loop, attempt 9). On 20 samples at ss (testmode bench, extracted core, default seed)
+       samples 3, 7 and 8 grew to about 200 mV and died to 1 mV, and the rest started within
+       398 to 689 ns. Listed in signoff/pending.
    * - L2
      - The amplitude exceeds a third of OTA1's range. It follows n UT and, because the loop's
        gain is finite, the level that o must reach: 106 mV at ff, 85 C, 1.62 V, and 132 mV in
