@@ -969,3 +969,11 @@ Measurement code
   where it read 289 ns, while tt, ff, ff at 85 C, 1.62 V and ff_high are unchanged (263, 241, 245
   and 215 ns, testmode bench, signoff sim, extracted core). Unit tests cover a spike with an
   excursion, and a burst whose envelope dips under half before it settles.
+- **One unsettled level withheld every loop's margin:** the cmloop bench's check that the level
+  loop has settled stopped the whole measurement. In the CI run of a clean clone of e449be4 the
+  planted fault ota1_own_vn (OTA1 steered from its own vn) left the level loop drifting by 30 mV
+  at tt, so the bench gave no pm_out at all and the fault was not caught. The check now withholds
+  only the two settled figures, whose held runs need that level; pm_v1, pm_out and both test-mode
+  margins are read as before. On that run's records the fault now reads pm_out 0 (the loop does
+  not regulate) at ss, tt and ff. A unit test covers a drifting level with the four other loops
+  measured.

@@ -43,10 +43,18 @@ def main():
     parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR, else the current one)")
     args = parser.parse_args()
     directory = run_dir(args.dir)
-    level, amplitude = settled_level(in_dir(directory, "settled.txt"))
-    emit("o_settled_v", level)
-    emit("v1_settled_mv", 1e3 * amplitude)
-    for stem, name in LOOPS.items():
+    # An unsettled level leaves the held runs at no known operating point, so their two figures
+    # are not given and their rows have no value; the other four loops do not use o's level.
+    try:
+        level, amplitude = settled_level(in_dir(directory, "settled.txt"))
+    except MeasureError as reason:
+        print(f"settled runs not measured: {reason}")
+        loops = {stem: name for stem, name in LOOPS.items() if not stem.endswith("_2")}
+    else:
+        emit("o_settled_v", level)
+        emit("v1_settled_mv", 1e3 * amplitude)
+        loops = LOOPS
+    for stem, name in loops.items():
         freq, loop_gain = read_probe_runs(in_dir(directory, f"{stem}_v.txt"), in_dir(directory, f"{stem}_i.txt"))
         # A common-mode loop under unity gain at DC does not hold its node at all, so it has no
         # margin to offer and is given 0, which fails the row. A vn that steers nothing gives T = 0.
