@@ -12,7 +12,11 @@ Cosc osc 0 5f
 * 0 V), which the recovery detector then has to pull it out of, and each operating point at ss took
 * gmin or source stepping, about 3.5 s a point. With this guess each converges directly in about
 * 0.5 s at every corner and crossing, to the same solution within the solver's tolerance.
+* The OTAs' bias diodes (0.68 V) and vnref (0.19 V) are guessed too, at their ss values: without
+* them one trim-yield sample of 500 at ss (sample 215, code 127) failed every stepping and took the
+* transient fallback, and with the diodes alone ten samples still needed gmin or source stepping.
 .nodeset v(inp)=0.7 v(inn)=0.7 v(outp)=0.7 v(outn)=0.7 v(xdut.vn1)=0.18 v(xdut.vn3)=0.18
++ v(xdut.ibias1)=0.68 v(xdut.ibias2)=0.68 v(xdut.ibias3)=0.68 v(xdut.vnref)=0.19
 .ends board
 
 * Same board around the top with its common-mode links cut (tafbiquad_open, made by the loop
@@ -28,6 +32,7 @@ Cnextn outn 0 200f
 Cosc osc 0 5f
 * Starting guess as on the board above
 .nodeset v(inp)=0.7 v(inn)=0.7 v(outp)=0.7 v(outn)=0.7 v(sense_v1)=0.18 v(sense_out)=0.18
++ v(xdut.ibias1)=0.68 v(xdut.ibias2)=0.68 v(xdut.ibias3)=0.68 v(xdut.vnref)=0.19
 .ends board_open
 
 * REFERENCE CURRENT AND TRIM PINS

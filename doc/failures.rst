@@ -860,6 +860,27 @@ Slow operating points at ss after the DAC start-up
   every operating point by plain Newton (`signoff sim` at ss, logs read for gmin or source
   stepping). The latch bench's first point at 0 V supply still takes dynamic gmin stepping.
 
+Transient fallback on one trim-yield sample
+-------------------------------------------
+
+- **Seen:** the CI run of a clean clone of e449be4 noted that one operating point of the
+  trimyield bench was found only by ngspice's transient fallback: sample 215 at ss, the search's
+  first point (code 127), where dynamic and true gmin stepping and source stepping all failed.
+  Four other samples needed gmin or source stepping. The fallback's solution was the normal one
+  (V1 0.75 V, Vout 0.76 V, vn1 0.19 V, vn3 0.20 V), so it did not land in a latch.
+- **Cause:** the board's starting guess held V1, Vout and the sense nodes only. From zero on the
+  OTAs' bias diodes and on vnref, Newton left the normal solution's basin on that sample.
+- **Fix:** the board also guesses ibias1 to ibias3 at 0.68 V and vnref at 0.19 V, their ss values,
+  released before the solution as before. With the diodes alone ten samples still took stepping;
+  with vnref too, the trimyield bench at ss (`signoff sim`, 500 samples) reached every operating
+  point by plain Newton, and the trim yield stayed 1.0 with codes 54 to 77.
+- **Found with it:** some filter-mode nodes are held by leakage only (the level loop's r, q and m,
+  the comparator's tail, ishunt), so their operating-point voltages follow the starting guess by up
+  to 70 mV while V1, Vout and the bias lines agree within 6 uV. The cutoff follows them by up to
+  0.074% of 50 MHz (median 0.013%, 493 samples that kept their code, the two 500-sample runs above),
+  which moved the chosen code by one on 7 samples that sat half a step from 50 MHz. It is small
+  against the 47.5 to 52.5 MHz window and is not a row.
+
 C1 between the modes after extraction
 -------------------------------------
 
