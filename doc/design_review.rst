@@ -189,8 +189,8 @@ Findings
        at 60 uA. The cold-end triode overdrive went to about 0.2 V at code 0 (F2).
      - im3 bench at every corner; im3 at the highest trimmed code of the crossings (make
        crossings, doc/crossings.rst).
-     - open: -33.3 dBc at ss and -39.05 at tt, met at ff with -43.8 (im3 bench, extracted core,
-       CI run of c9956b1), and -39.5 dBc at ff_high, code 174, the highest trimmed code of the
+     - open: -33.3 dBc at ss and -39.04 at tt, met at ff with -43.8 (im3 bench, extracted core,
+       CI run of 2749637), and -39.5 dBc at ff_high, code 174, the highest trimmed code of the
        crossings (make crossings on 64c8128, extracted core).
    * - F6
      - Found on the first circuit. The PMOS inputs of OTA1 and OTA3 sit 91 and 52 mV into triode
@@ -213,8 +213,13 @@ Findings
        Newton finding the power-up latch first from a zero guess, so the bench board now gives a
        starting guess near the ss solution (failures document, slow operating points).
      - `signoff sim` at ss of every bench, logs read: no transient fallback and no gmin or source
-       stepping, apart from the latch bench's first point at 0 V supply.
-     - closed for the benches run; the full CI run is the check at every corner.
+       stepping, apart from the latch bench's first point at 0 V supply. The CI run of e449be4 then
+       showed one trimyield sample at ss (215 of 500) reaching its first point only by the
+       fallback; the board now also guesses the bias diodes and vnref (failures document,
+       transient fallback on one trim-yield sample). In the CI run of a clean clone of 2749637 the
+       logs of every configuration hold no transient fallback, and gmin stepping only at the
+       latch bench's two power-up starts at 0 V supply (108 of 250 samples).
+     - closed; the logs of each CI run are the check at every corner.
    * - P1
      - The amplitude rule and the start margin cannot both hold with a degenerated quarter-current
        OTA2.

@@ -23,40 +23,46 @@ counter reads that oscillation against a 20 MHz clock, so a tester can read the 
 
 ## Results
 
-Every figure below comes from the CI run of a clean clone of c9956b1 (`.ci/run`, 28.6 minutes on 8
+Every figure below comes from the CI run of a clean clone of 2749637 (`.ci/run`, 24.6 minutes on 8
 cores, green), with the core simulated as extracted from its layout (capacitance only) and the bias
-DAC, comparator and level loop from their schematics. Corners are ss (1.62 V, -40 C, high
+DAC, comparator and level loop from their schematics. The sign-off's own tables call these rows
+"on the schematic", because those three blocks are schematics; its core_cutoff row, the same trim
+bench, is marked as judged on the layout. Corners are ss (1.62 V, -40 C, high
 passives), tt (1.8 V, 27 C) and ff (1.98 V, 85 C, low passives); the crossings ss_low, ff_high and
 ff_high_lv are the corners of signoff/crossings.toml. The rows that miss stand in signoff/pending
 with their reasons, and so do the open findings of the design review.
 
 | row | limit | ss | tt | ff | status |
 |---|---|---|---|---|---|
-| cutoff, trimmed | 47.5 to 52.5 MHz | 50.03 | 49.93 | 50.09 | met |
-| largest trim step | at most 4% | 1.16% | 1.38% | 1.69% | met |
-| cutoff at code 128 | 45 to 55 MHz | | 52.37 | | met |
+| cutoff, trimmed | 47.5 to 52.5 MHz | 50.02 | 49.95 | 50.07 | met |
+| largest trim step | at most 4% | 1.15% | 1.38% | 1.70% | met |
+| cutoff at code 128 | 45 to 55 MHz | | 52.38 | | met |
 | function (150 MHz against 5 MHz) | at least 15 dB | 21.39 | 22.05 | 22.03 | met |
 | input noise at 10 MHz | at most 10 pA/rtHz | 7.04 | 7.77 | 8.27 | met |
-| IM3, two tones of 150 mV | at most -40 dBc | -33.27 | -39.05 | -43.80 | missed at ss and tt, pending |
+| IM3, two tones of 150 mV | at most -40 dBc | -33.27 | -39.04 | -43.80 | missed at ss and tt, pending |
 | offset sigma, code 0 / 255 (30 samples) | at most 6 mV | 4.34 / 2.59 | | | met |
 | power, filter mode | at most 1.8 mW | | 1.18 | | met |
-| phase margin, V1 loop, filter / test | at least 50 deg | 78.3 / 53.9 | 75.9 / 59.0 | 80.5 / 64.5 | met |
-| phase margin, Vout loop, filter / test | at least 50 deg | 67.4 / 57.3 | 67.0 / 64.5 | 71.6 / 71.7 | met |
+| phase margin, V1 loop, filter / test | at least 50 deg | 78.2 / 53.9 | 76.0 / 58.9 | 80.5 / 64.5 | met |
+| phase margin, Vout loop, filter / test | at least 50 deg | 67.4 / 57.3 | 67.1 / 64.5 | 71.6 / 71.7 | met |
+| phase margin in test mode, level loop held at its settled output, V1 / Vout (own rows) | at least 50 deg | 55.4 / 50.2 | 62.2 / 57.4 | 69.8 / 69.1 | met |
 | powerup | at most 2 us | 0.84 | 0.72 | 0.70 | met |
-| count error | at most 3% | 2.66% | 1.05% | 2.65% | met |
-| oscillation start | at most 1000 ns | 289 | 263 | 241 | met |
+| count error | at most 3% | 2.68% | 1.08% | 2.62% | met |
+| oscillation start | at most 1000 ns | 535 | 263 | 241 | met |
 | fosc/fc, V1 amplitude in test mode (printed) | | 0.782, 54 mV | 0.769, 81 mV | 0.752, 89 mV | printed |
 | trim yield (500 samples) | at least 0.97 | 1.0 | | | met |
 | start margin (own row) | at least 1.4 | 2.03 | 2.03 | 1.60 | met |
-| cutoff at the crossings (own row) | 47.5 to 52.5 MHz | ss_low 50.05 | ff_high 49.99 | ff_high_lv 50.00 | met |
+| cutoff at the crossings (own row) | 47.5 to 52.5 MHz | ss_low 50.04 | ff_high 49.99 | ff_high_lv 50.00 | met |
 | start margin at the crossings (own row) | at least 1.4 | ss_low 1.86 | ff_high 1.92 | ff_high_lv 1.83 | met |
 | latch-free power-up, 250 samples (own row) | split at most 200 mV | 173 mV worst | | | met |
 | cutoff spread at code 64, 30 samples (own row) | at most 1.5% | 1.30% | | | met |
 | model cutoff, logic bench, reset test, flow | | | | | not built, pending |
 
-The core's own row, core_cutoff, read 50.03, 49.93 and 50.09 MHz in that run (the trim bench's
+The core's own row, core_cutoff, read 50.02, 49.95 and 50.07 MHz in that run (the trim bench's
 cutoff above). At ff, 85 C, 1.62 V, outside the locked corners, the level loop holds V1 at 106 mV
-and the count error is 3.85% (testmode bench, signoff sim, extracted core), both pending. The
+and the count error is 3.85% (testmode bench, signoff sim, extracted core), both pending. The oscillation
+start at ss reads 535 ns where runs before ceacc09 read 289 ns: the start is now taken inside a
+whole period, past the excursion that entering test mode makes at ss (failures document,
+measurement code). The
 crossings' figures for the other benches in doc/crossings.rst come from a run of make crossings
 on commit 64c8128, extracted core.
 
