@@ -1,8 +1,9 @@
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from measure import MeasureError
+from measure import MeasureError, cmloop
 from measure.cmloop import settled_level
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -25,10 +26,6 @@ def test_missing_vector_fails():
 
 
 def test_unsettled_level_gives_only_the_unheld_loops(tmp_path, monkeypatch, capsys):
-    import numpy as np
-
-    from measure import cmloop
-
     (tmp_path / "settled.txt").write_text((CASES / "settled_level_drifting.txt").read_text())
     freq = np.array([1e3, 1e9])
     monkeypatch.setattr(cmloop, "read_probe_runs", lambda v, i: (freq, np.array([100.0 + 0j, 0.01 + 0j])))
