@@ -401,6 +401,105 @@ the extracted core, ff under mismatch or the counter.
      - caps bench (C1 in both modes).
      - noted. C1 changes by +0.90, -0.82 and -0.86% between the modes with the loop in place.
 
+Review of the drawn core
+------------------------
+
+The drawn core and its budgets were reviewed by reading the CI run of a clean clone, the netlists
+and the records, with held-out runs in a scratch copy on the extracted core (a two-pole fit of the
+trim bench's AC response at every trimmed code, the caps bench at the trimmed codes and without
+the gate-capacitance copy, the test mode on a fresh mismatch draw at ss). A second pass recomputed
+the revised budgets by hand. None of these findings is fixed yet, and each stands open here and in
+signoff/pending where it has a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 22 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - K1
+     - Q at the trimmed code is 0.90 to 0.95 at every corner and crossing, with 1.0 to 1.2 dB of
+       peaking, because C1 is 1.73 times C2 and the losses, not the ratio, set Q.
+     - high
+     - C1 down to its floor and C2 set for Q 0.707 with the measured losses.
+     - the datasheet's two-pole fit at each corner; own Q and peaking rows once the capacitance
+       budget is redone.
+     - open: the response is not called Butterworth, and the datasheet gives the fitted Q and
+       peaking.
+   * - K2
+     - The gate-capacitance copy adds 461 fF a side to C1 in filter mode, so the MIM is only 18%
+       of C1.
+     - high
+     - Match the modes by keeping test-mode C1 down, not by raising filter-mode C1.
+     - caps bench in both modes at every corner.
+     - open.
+   * - K3
+     - IM3 misses by 6.7 dB at ss. The NMOS triode halves carry about two thirds of the Gm.
+     - high
+     - Linearity budget per half: balanced halves, cold-end overdrive, then current.
+     - im3 at every corner and at the crossings' highest trimmed code.
+     - open: im3 and crossing_im3_ff_high pending.
+   * - K4
+     - The level loop's dead zone is about as wide as its own offset, so mismatch samples stop
+       oscillating in test mode.
+     - high
+     - Dead zone three sigma of the loop's offset away from zero amplitude.
+     - testmode on mismatch samples at ss and tt.
+     - open: testmode_mismatch pending.
+   * - K5
+     - The README's C1 change between modes came from a run made before the level loop existed.
+     - medium
+     - Every figure names the commit of its run and is taken again when the circuit changes.
+     - the datasheet generator, which names its run; the caps bench in CI.
+     - open until the caps figures are taken from the final run.
+   * - K6
+     - CI over its 30-minute aim, and pip refused on a Python that the distribution manages.
+     - medium
+     - CI within its aim, with a virtual environment of its own.
+     - the clean-clone CI run.
+     - open.
+   * - K7
+     - The failures document and this review are long.
+     - low
+     - A short table and short notes.
+     - reading.
+     - open.
+   * - E1
+     - C1 of 1.4 pF is below its floor of devices and wiring (about 1.48 pF).
+     - high
+     - C1 budgeted part by part, near 1.6 pF.
+     - the budget table; caps bench.
+     - open.
+   * - E2
+     - At Q 0.707 the count follows Q one for one, so the MIM corners move the count by up to
+       2.8%.
+     - high
+     - Q's spread within 1% of typical, the same MIM share in C1 and C2.
+     - Q spread over corners; count_error.
+     - open.
+   * - E3
+     - Without the copy OTA2's gates still move C1 by 10 to 20% between modes.
+     - high
+     - A match that tracks OTA2's degeneration.
+     - caps bench in both modes at the trimmed codes.
+     - open.
+   * - E4
+     - Less C1 takes the V1 common-mode loop in test mode to about 45 deg at ss.
+     - high
+     - Steering gain scaled with the capacitance.
+     - pm_v1, pm_v1_test and pm_v1_settled at ss.
+     - open.
+   * - E5
+     - The listed levers leave IM3 0.3 to 4.6 dB short at ss.
+     - high
+     - IM3 budgeted per lever with C recomputed at each current.
+     - im3 at every corner; OTA block runs at ss per lever.
+     - open.
+
 Headroom windows
 ----------------
 
