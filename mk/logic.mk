@@ -38,3 +38,22 @@ readout: $(COSIM_LIB)
 	grep -q '^done = 1$$' $(READOUT_DIR)/readout.log
 	grep -q '^timeout_count = 0$$' $(READOUT_DIR)/readout.log
 	grep -q '^timeout_done = 1$$' $(READOUT_DIR)/readout.log
+
+# LOGIC SIGN-OFF BENCHES
+# The same scripts that signoff runs as command benches, each in its own folder under build/.
+# Here a failure count or an unknown output above zero also fails the target.
+.PHONY: logic-bench logic-reset logic-flow
+
+logic-bench:
+	rm -rf build/logic
+	SIGNOFF_DIR=$(CURDIR)/build/logic bash tb/logic.sh
+	grep -q '^failures = 0$$' build/logic/run.log
+
+logic-reset:
+	rm -rf build/reset
+	SIGNOFF_DIR=$(CURDIR)/build/reset bash tb/reset.sh
+	grep -q '^unknown_outputs = 0$$' build/reset/run.log
+
+logic-flow:
+	rm -rf build/flow
+	SIGNOFF_DIR=$(CURDIR)/build/flow bash flow/run.sh
