@@ -5,6 +5,8 @@ set results $work/results/sky130hd/osc_counter/base
 set reports $work/reports/sky130hd/osc_counter/base
 set logs $work/logs/sky130hd/osc_counter/base
 
+source $flow_dir/violations.tcl
+
 proc fail {message} {
   puts "error: $message"
   exit 1
@@ -28,18 +30,23 @@ set_propagated_clock [all_clocks]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# Every path group must report, so a missing clock or constraint shows as an error, not a pass.
+# Both clocks must end a timed path at each corner, so a lost clock or constraint is an error,
+# not a larger slack.
 set setup_ns {}
 set hold_ns {}
 foreach corner {slow fast} {
   foreach delay {max min} {
     set paths [find_timing_paths -scenes $corner -path_delay $delay -group_path_count 1 -sort_by_slack]
-    if { [llength $paths] < 2 } {
-      fail "only [llength $paths] path groups at $corner $delay"
-    }
     set worst 1e9
+    set clocks {}
     foreach path $paths {
       set worst [expr {min($worst, 1e9 * [$path slack])}]
+      lappend clocks [get_name [$path target_clk]]
+    }
+    foreach clock {clk osc} {
+      if { $clock ni $clocks } {
+        fail "no $delay path to a register of $clock at $corner"
+      }
     }
     puts [format "%s_slack_%s_ns = %.3f" [expr {$delay == "max" ? "setup" : "hold"}] $corner $worst]
     if { $delay == "max" } {
@@ -54,33 +61,8 @@ puts [format "setup_slack_ns = %.3f" [tcl::mathfunc::min {*}$setup_ns]]
 puts [format "hold_slack_ns = %.3f" [tcl::mathfunc::min {*}$hold_ns]]
 
 # ROUTING
-# The report lists one entry a violation, headed by its type. The router's log gives the count of
-# its last pass, and the two must agree.
-set violations 0
-set report [open $reports/5_route_drc.rpt]
-foreach line [split [read $report] "\n"] {
-  if { [regexp {^violation type:} $line] } {
-    incr violations
-  } elseif { [string trim $line] ne "" && ![regexp {^\s+(srcs|bbox|congestion information):?} $line] } {
-    fail "unparsed line in 5_route_drc.rpt: $line"
-  }
-}
-close $report
-
-set log [open $logs/5_2_route.log]
-set logged {}
-foreach line [split [read $log] "\n"] {
-  if { [regexp {Completing 100% with ([0-9]+) violations} $line -> count]
-       || [regexp {Number of violations = ([0-9]+)} $line -> count] } {
-    set logged $count
-  }
-}
-close $log
-if { $logged eq "" } {
-  fail "no violation count in 5_2_route.log"
-}
-if { $logged != $violations } {
-  fail "5_route_drc.rpt lists $violations violations and the router logged $logged"
+if { [catch {route_violations $reports/5_route_drc.rpt $logs/5_2_route.log} violations] } {
+  fail $violations
 }
 puts "route_violations = $violations"
 
