@@ -55,7 +55,7 @@ with their reasons, and so do the open findings of the design review.
 | start margin at the crossings (own row) | at least 1.4 | ss_low 1.86 | ff_high 1.92 | ff_high_lv 1.83 | met |
 | latch-free power-up, 250 samples (own row) | split at most 200 mV | 173 mV worst | | | met |
 | cutoff spread at code 64, 30 samples (own row) | at most 1.5% | 1.30% | | | met |
-| model cutoff, logic bench, reset test, flow | | | | | not built, pending |
+| model cutoff | | | | | not built, pending |
 
 The core's own row, core_cutoff, read 50.02, 49.95 and 50.07 MHz in that run (the trim bench's
 cutoff above). At ff, 85 C, 1.62 V, outside the locked corners, the level loop holds V1 at 106 mV
@@ -65,6 +65,11 @@ whole period, past the excursion that entering test mode makes at ss (failures d
 measurement code). The
 crossings' figures for the other benches in doc/crossings.rst come from a run of make crossings
 on commit 64c8128, extracted core.
+
+The counter's rows were met outside that CI run, in single runs of `signoff sim` on commit
+53f6c2c: the logic bench with 0 failures, the reset test with 0 unknown outputs, and the routed
+counter with 1.475 ns of setup slack, 0.205 ns of hold slack and no routing violations, at its own
+slow and fast corners with a 5% derate (Counter logic document).
 
 ## Layout
 
@@ -118,6 +123,11 @@ Each block's shortest bench at the crossings of the specification's ranges, outs
 35 minutes on 8 cores), with the figures in build/crossings/summary.txt:
 
     make crossings
+
+The counter's Verilator bench, its Icarus reset test and its OpenROAD flow, each as signoff runs
+it, in build/logic, build/reset and build/flow:
+
+    make logic-bench logic-reset logic-flow
 
 ## Blocks
 
