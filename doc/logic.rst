@@ -66,7 +66,8 @@ frequency (255 above saturation). The cases are:
   ``count`` and ``done`` at once and leave a good count after it.
 
 At 49 MHz a 39-cycle gate gives 95 or 96 against 98, and the planted fault gate_39 (that slip,
-tests/faults/gate_39.patch) makes the bench print 49 failures.
+tests/faults/gate_39.patch), applied to a scratch copy of commit 3ee83ec, made the bench print
+49 failures.
 
 The reset test (tb/osc_counter_reset_tb.sv, run by tb/reset.sh in Icarus) starts with every
 register unknown, asserts reset, and counts each bit of ``count`` and ``done`` that is unknown
@@ -111,7 +112,7 @@ parasitics in OpenSTA and reads the detailed router's report.
      - ``-noabc``, NUM_CORES 2
 
 The figures below come from ``signoff sim signoff/tafbiquad.toml flow --corner tt`` on commit
-53f6c2c (routed layout, with the parasitics that the flow extracted).
+53f6c2c, from the routed layout with the parasitics that OpenRCX extracted in the flow.
 
 .. list-table::
    :header-rows: 1
