@@ -80,8 +80,10 @@ Findings
      - medium
      - Clear from the clk domain, acknowledge of the closed gate, time-out of 8 clk periods that
        reports 0 with done.
-     - ``make readout``: count 98, then a stuck osc times out with count 0 and done.
-     - fixed in the logic; logic_bench and logic_reset are not built yet.
+     - ``make readout``: count 98, then a stuck osc times out with count 0 and done. logic_bench:
+       stuck high, stuck low, osc dying in the gate and in CLEAR, back-to-back starts.
+     - met: logic_bench with 0 failures and logic_reset with 0 unknown outputs (signoff sim on
+       53f6c2c, RTL).
    * - R9
      - Local common-mode sensing closes a positive loop between V1 and Vout.
      - high
