@@ -69,10 +69,10 @@ At 49 MHz a 39-cycle gate gives 95 or 96 against 98, and the planted fault gate_
 tests/faults/gate_39.patch), applied to a scratch copy of commit 3ee83ec, made the bench print
 49 failures.
 
-Outside CI, the same bench in a scratch copy of commit 297febe scanned 5 to 14 MHz in steps of
-0.5 MHz, four counts each, and 150 to 400 MHz. Every count was right from 6 MHz up, and 255 above
-saturation. At 5 and 5.5 MHz every second measurement timed out with 0, because the two osc
-periods of each crossing then take most of the 8-period time-out. The trimmed oscillation runs
+Outside CI, the same bench in a scratch copy of commit 297febe scanned 5 to 14 MHz in steps of 0.5
+MHz, four counts each, and 150 to 400 MHz. Every count was right from 6 MHz up, and 255 above
+saturation. At 5 and 5.5 MHz every second measurement timed out with 0, because the two osc periods
+of each crossing then take about as long as the 8-period time-out. The trimmed oscillation runs
 near 49 MHz, far above that limit.
 
 The reset test (tb/osc_counter_reset_tb.sv, run by tb/reset.sh in Icarus) starts with every
