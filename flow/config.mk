@@ -9,11 +9,11 @@ export VERILOG_FILES = $(FLOW_DIR)/../rtl/osc_counter.sv
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
 # CORNERS
-# Slow is cold at the low supply and fast is cold at the high supply, the two ends of the
-# specification's range that the kit's Liberty covers.
+# The cells are slowest cold at 1.60 V (an inverter is about 20% slower there than at 100 C) and
+# fastest hot at 1.95 V. The kit's nearest Liberty to 85 C is 100 C, a little faster still.
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(SKY130_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
-export FAST_LIB_FILES = $(SKY130_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export FAST_LIB_FILES = $(SKY130_LIB)/sky130_fd_sc_hd__ff_100C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # FLOORPLAN

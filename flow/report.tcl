@@ -21,7 +21,7 @@ foreach file [list $results/6_final.odb $results/6_final.spef $reports/5_route_d
 # TIMING
 define_corners slow fast
 read_liberty -corner slow $lib_dir/sky130_fd_sc_hd__ss_n40C_1v60.lib
-read_liberty -corner fast $lib_dir/sky130_fd_sc_hd__ff_n40C_1v95.lib
+read_liberty -corner fast $lib_dir/sky130_fd_sc_hd__ff_100C_1v95.lib
 read_db $results/6_final.odb
 read_spef -corner slow $results/6_final.spef
 read_spef -corner fast $results/6_final.spef

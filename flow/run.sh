@@ -8,7 +8,7 @@ export TMPDIR=/tmp
 : "${FLOW_HOME:?FLOW_HOME is not set}"
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 test -f "$FLOW_HOME/Makefile" || { echo "flow: no Makefile in $FLOW_HOME" >&2; exit 1; }
-for corner in ss_n40C_1v60 ff_n40C_1v95; do
+for corner in ss_n40C_1v60 ff_100C_1v95; do
   test -f "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$corner.lib" \
     || { echo "flow: no $corner Liberty in $PDK_ROOT" >&2; exit 1; }
 done
