@@ -97,7 +97,9 @@ parasitics in OpenSTA and reads the detailed router's report.
    * - setting
      - value
    * - corners
-     - slow: ss, -40 C, 1.60 V; fast: ff, -40 C, 1.95 V (sky130_fd_sc_hd Liberty)
+     - slow: ss, -40 C, 1.60 V; fast: ff, 100 C, 1.95 V (sky130_fd_sc_hd Liberty). The cells are
+       slowest cold at the low supply and fastest hot at the high one, and the kit's nearest
+       Liberty to 85 C is at 100 C
    * - clk
      - 50 ns
    * - osc
@@ -118,7 +120,7 @@ parasitics in OpenSTA and reads the detailed router's report.
      - ``-noabc``, NUM_CORES 2
 
 The figures below come from ``signoff sim signoff/tafbiquad.toml flow --corner tt`` on commit
-53f6c2c, from the routed layout with the parasitics that OpenRCX extracted in the flow.
+96e369a, from the routed layout with the parasitics that OpenRCX extracted in the flow.
 
 .. list-table::
    :header-rows: 1
@@ -128,10 +130,10 @@ The figures below come from ``signoff sim signoff/tafbiquad.toml flow --corner t
      - fast
    * - worst setup slack
      - 1.475 ns (osc count)
-     - 4.048 ns
+     - 4.016 ns
    * - worst hold slack
      - 0.686 ns
-     - 0.205 ns (osc-domain synchroniser)
+     - 0.219 ns (osc-domain synchroniser)
    * - detailed routing violations
      - 0
      -

@@ -66,9 +66,9 @@ measurement code). The
 crossings' figures for the other benches in doc/crossings.rst come from a run of make crossings
 on commit 64c8128, extracted core.
 
-The counter's rows were met outside that CI run, in single runs of `signoff sim` on commit
-53f6c2c: the logic bench with 0 failures, the reset test with 0 unknown outputs, and the routed
-counter with 1.475 ns of setup slack, 0.205 ns of hold slack and no routing violations, at its own
+The counter's rows were met outside that CI run, in single runs of `signoff sim` on commits
+53f6c2c and 96e369a: the logic bench with 0 failures, the reset test with 0 unknown outputs, and the routed
+counter with 1.475 ns of setup slack, 0.219 ns of hold slack and no routing violations, at its own
 slow and fast corners with a 5% derate (Counter logic document).
 
 ## Layout
