@@ -101,3 +101,15 @@ crossings: build
 		>build/crossings/passives.txt & \
 	wait
 	cat build/crossings/locked.txt build/crossings/passives.txt | tee build/crossings/summary.txt
+
+# DATASHEET
+# Writes the generated part of doc/datasheet.md and its plots in doc/ from one sign-off run. RUN is
+# the run's folder (build/signoff after make test, or single signoff sim folders) and COMMIT the
+# commit it ran on, which the datasheet names. Commit the results.
+.PHONY: datasheet
+
+RUN ?= build/signoff
+
+datasheet:
+	@test -n "$(COMMIT)" || { echo "make datasheet: give COMMIT, the commit of the run in $(RUN)"; exit 1; }
+	$(PYTHON) doc/datasheet.py --commit $(COMMIT) $(RUN)
