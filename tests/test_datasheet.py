@@ -36,7 +36,7 @@ def test_sim_folder_is_read(tmp_path):
     (run,) = datasheet.find_runs([folder], {"tafbiquad": config()})
     assert run.bench == "trim"
     assert run.values[0]["value"] == pytest.approx(49.946)
-    assert run.label("0123456789") == "signoff sim tafbiquad trim at tt, 0123456"
+    assert run.label("0123456789") == "signoff sim tafbiquad trim (tt) at 0123456"
 
 
 def test_whole_run_needs_every_configuration(tmp_path):
