@@ -393,12 +393,12 @@ def config_table(config, runs, pending, commit, whole):
 
     header = ["row", "limit"] + wheres + ["worst margin", "from", "status", "run"]
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    # Rows that the run printed and the configuration lacks are shown with no limit
     known = {spec["name"] for spec in config.specs}
-    unknown = sorted(set(values) - known)
-    if unknown:
-        raise DatasheetError(f"values.csv of {config.name} has rows {unknown} that signoff/{config.name}.toml lacks")
+    specs = config.specs + [{"name": name, "figure": "", "about": name}
+                            for name in values if name not in known]
 
-    for spec in config.specs:
+    for spec in specs:
         name = spec["name"]
         # A single-corner run judges every row at its corner, so rows held only at other corners are left out.
         entries = [(run, entry) for run, entry in values.get(name, [])
@@ -421,9 +421,10 @@ def config_table(config, runs, pending, commit, whole):
             label = spec.get("about", name)
             statuses = []
             for run, _ in entries:
-                if label not in run.table:
+                if label in run.table:
+                    statuses.append(run.table[label]["Status"])
+                elif name in known:
                     raise DatasheetError(f"{run.spec}/table.md has no row {label!r}")
-                statuses.append(run.table[label]["Status"])
             status = "; ".join(sorted(set(statuses)))
             if reason:
                 status = f"unmet, pending: {first_sentence(reason)}"
@@ -666,7 +667,7 @@ def generate(folders, commit, out_dir, document):
             by_bench.setdefault((run.config.name, run.bench), []).append(run)
         text += [f"- {labels(group, commit)}" for group in by_bench.values()] + [""]
 
-    text += ["### Results", "",
+    text += ["### Rows", "",
              "The column from says where a figure comes from. Extracted core means the biquad core with "
              "its OTAs as extracted from its layout (capacitance only), and schematic rest means that "
              f"the other blocks of the configuration ({listed(main.schematic)}) are simulated from "

@@ -35,8 +35,8 @@ oscillation (osc), and the counter (rtl/osc_counter.sv) counts it over 40 period
 
 | test_en | mode | what runs |
 |---|---|---|
-| low | filter | the biquad filters inp, inn to outp, outn; the comparator and the level loop are off and osc is held |
-| high | test | OTA2's outputs are crossed and its current cut, so the biquad oscillates near 0.77 of its cutoff; the level loop holds the amplitude at V1 and the comparator drives osc |
+| low | filter | The biquad filters inp, inn to outp, outn. The comparator and the level loop are off, and osc is held. |
+| high | test | OTA2's outputs are crossed and its current is cut, so the biquad oscillates near 0.77 of its cutoff. The level loop holds the amplitude at V1, and the comparator drives osc. |
 
 The trim pins act in both modes. Up to code 127 each code adds one DAC unit to the triodes' bias,
 and from code 128 on each code adds three.
@@ -63,6 +63,8 @@ which is close to one trim step. The tester searches the code for the count near
    one whose count is nearest the target.
 5. Lower test_en and keep the code on the trim pins.
 
+A count of 0 means that the oscillation did not run or stuck, and the part fails the test.
+
 The count error row bounds the difference between the predicted and the real trimmed cutoff at
 every corner. It includes one count of quantisation and the spread of the oscillation's
 frequency over its cutoff between corners.
@@ -75,8 +77,8 @@ directions:
 - A rising edge on start (sampled on clk) clears count and done and clears the osc-domain counter.
 - Once the clear has been echoed back, the gate opens for exactly 40 clk periods (2 us).
 - Once the closed gate has been echoed back, the counter's value is captured into count and done
-  rises. done rises about 50 clk periods after start.
-- Every wait on the osc domain ends after 8 clk periods. A reading that times out raises done with
+  rises, about 50 clk periods after start (2.46 us in the testmode bench at tt).
+- Every wait for the osc domain ends after 8 clk periods. A reading that times out raises done with
   a count of 0, so a dead or stuck oscillation never leaves an old count.
 
 count stops at 255. rst_n clears both domains, and start must fall and rise again for the next
