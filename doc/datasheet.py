@@ -110,13 +110,14 @@ def load_config(commit, name):
 
 
 def config_names(commit):
+    """Configurations at the commit, the specification's own first."""
     names = []
     for path in git("ls-tree", "--name-only", commit, "signoff/").split():
         if path.endswith(".toml") and not path.endswith(".limits.toml"):
             names.append(Path(path).stem)
     if not names:
         raise DatasheetError(f"commit {commit[:7]} has no configuration in signoff/")
-    return names
+    return sorted(names, key=lambda name: (name != MAIN_CONFIG, name))
 
 
 def pending_lines(commit):
@@ -501,7 +502,7 @@ def plot_trim(plt, trim_sets, commit, source, out_dir):
     axes.set_ylabel("-3 dB cutoff (MHz)")
     axes.set_xlim(0, cutoff.CODE_COUNT - 1)
     axes.set_title("Cutoff against the trim code")
-    axes.legend(fontsize=7, ncol=2)
+    axes.legend(fontsize=7, ncol=2, loc="lower right")
     save(plt, fig, FIGURES["trim"], provenance(runs, commit, source), out_dir)
 
 
