@@ -97,6 +97,23 @@ let c1_dm_change = 100*(c1_dm_test/c1_dm_filter - 1)
 let c2_dm_change = 100*(c2_dm_test/c2_dm_filter - 1)
 let c1_cm_change = 100*(c1_cm_test/c1_cm_filter - 1)
 let c2_cm_change = 100*(c2_cm_test/c2_cm_filter - 1)
+
+* LOOP TRANSADMITTANCES
+* Gm1 = -Y21 and Gm3 = Y12 per side, each OTA's forward path with the other's reverse and the
+* wiring between V1 and Vout
+let gm1_filter = 2*ac1.z21f/dm_det_f
+let gm3_filter = -2*ac2.z12f/dm_det_f
+let gm1_test = 2*ac1.z21t/dm_det_t
+let gm3_test = -2*ac2.z12t/dm_det_t
+let gm1_filter_re = 1e6*real(gm1_filter)
+let gm1_filter_im = 1e6*imag(gm1_filter)
+let gm3_filter_re = 1e6*real(gm3_filter)
+let gm3_filter_im = 1e6*imag(gm3_filter)
+let gm1_test_re = 1e6*real(gm1_test)
+let gm1_test_im = 1e6*imag(gm1_test)
+let gm3_test_re = 1e6*real(gm3_test)
+let gm3_test_im = 1e6*imag(gm3_test)
+
 echo "c1_dm_filter_ff = $&c1_dm_filter"
 echo "c1_dm_test_ff = $&c1_dm_test"
 echo "c1_dm_change_pct = $&c1_dm_change"
@@ -113,5 +130,13 @@ echo "g1_dm_filter_us = $&g1_dm_filter"
 echo "g1_dm_test_us = $&g1_dm_test"
 echo "g2_dm_filter_us = $&g2_dm_filter"
 echo "g2_dm_test_us = $&g2_dm_test"
+echo "gm1_filter_re_us = $&gm1_filter_re"
+echo "gm1_filter_im_us = $&gm1_filter_im"
+echo "gm3_filter_re_us = $&gm3_filter_re"
+echo "gm3_filter_im_us = $&gm3_filter_im"
+echo "gm1_test_re_us = $&gm1_test_re"
+echo "gm1_test_im_us = $&gm1_test_im"
+echo "gm3_test_re_us = $&gm3_test_re"
+echo "gm3_test_im_us = $&gm3_test_im"
 .endc
 .end
