@@ -121,12 +121,16 @@ def ota_blocks(run_dir, code, point):
 
 
 def core_nodes(run_dir, code):
+    return nodes_from_caps(simulate("caps.sp", run_dir, f"caps_{code}", code=code))
+
+
+def nodes_from_caps(text):
     """Per side at 50 MHz in both modes: C and G at V1 and Vout, and the loop's transadmittances
-    as [real, imaginary], from the caps deck on the core as simulated."""
+    as [real, imaginary], in SI units, from the caps deck's log."""
     names = [name.format(mode=mode) for mode in MODES for name in NODES.values()]
     names += [name.format(mode=mode, part=part) for mode in MODES for name in LOOPS.values()
               for part in ("re", "im")]
-    printed = echoed(simulate("caps.sp", run_dir, f"caps_{code}", code=code), names)
+    printed = echoed(text, names)
     nodes = {}
     for mode in MODES:
         nodes[mode] = {key: printed[name.format(mode=mode)] * (1e-15 if name.endswith("_ff") else 1e-6)
