@@ -101,3 +101,58 @@ crossings: build
 		>build/crossings/passives.txt & \
 	wait
 	cat build/crossings/locked.txt build/crossings/passives.txt | tee build/crossings/summary.txt
+
+# MODEL RECORDS
+# Records too long for CI, from the model with the block parameters that signoff sim makes at each
+# corner or mismatch sample. Each run's parameter files are copied out of its folder, because the
+# next run empties it. Results go to build/model_records/*.txt and are recorded in doc/model.rst.
+MODEL_DIR := build/model_records
+MODEL_CORNERS := ss tt ff
+MODEL_CROSSINGS := ss_low ff_high ff_high_lv
+MODEL_SAMPLES := 3
+MODEL_SEED := 11
+
+.PHONY: model-records model-corners model-im3 model-count model-trim
+
+model-records: model-im3 model-count model-trim
+
+# One model run at each corner and crossing, trim search included. A run that fails leaves its
+# log and no parameter file, so the records below fail on it.
+model-corners: build
+	rm -rf $(MODEL_DIR)/corners
+	mkdir -p $(MODEL_DIR)/corners
+	$(PYTHON) benches/sweep_config.py signoff/crossings.toml signoff/tafbiquad.toml model \
+		>$(MODEL_DIR)/crossings.toml
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim signoff/tafbiquad.toml model --corner $$corner >$(MODEL_DIR)/corners/$$corner.log 2>&1; \
+	  cp build/signoff/tafbiquad.sim.model/spec/model/$$corner/model_trimmed.json \
+		$(MODEL_DIR)/corners/$$corner.json || true; \
+	done
+	for corner in $(MODEL_CROSSINGS); do \
+	  signoff sim $(MODEL_DIR)/crossings.toml model --corner $$corner >$(MODEL_DIR)/corners/$$corner.log 2>&1; \
+	  cp build/signoff/crossings.sim.model/spec/model/$$corner/model_trimmed.json \
+		$(MODEL_DIR)/corners/$$corner.json || true; \
+	done
+	grep -h "^model " $(MODEL_DIR)/corners/*.log | tee $(MODEL_DIR)/corners.txt
+
+model-im3:
+	$(PYTHON) -m model.records im3 $(foreach c,$(MODEL_CORNERS),$(c)=$(MODEL_DIR)/corners/$(c).json) \
+		| tee $(MODEL_DIR)/im3.txt
+
+model-count:
+	$(PYTHON) -m model.records count \
+		$(foreach c,$(MODEL_CORNERS) $(MODEL_CROSSINGS),$(c)=$(MODEL_DIR)/corners/$(c).json) \
+		| tee $(MODEL_DIR)/count.txt
+
+model-im3 model-count: model-corners
+
+# Trim curve at nine codes, nominal and on mismatch samples at ss, model beside the transistors
+model-trim: build
+	rm -rf $(MODEL_DIR)/trim
+	mkdir -p $(MODEL_DIR)/trim
+	$(PYTHON) benches/sweep_config.py signoff/tafbiquad.toml benches/model_records.toml model_trim \
+		>$(MODEL_DIR)/trim.toml
+	-signoff sim $(MODEL_DIR)/trim.toml model_trim --corner ss >$(MODEL_DIR)/trim/nominal.log 2>&1
+	-signoff sim $(MODEL_DIR)/trim.toml model_trim --corner ss --samples $(MODEL_SAMPLES) \
+		--seed $(MODEL_SEED) >$(MODEL_DIR)/trim/samples.log 2>&1
+	grep -h "^model_trim \|^row " $(MODEL_DIR)/trim/*.log | tee $(MODEL_DIR)/trim.txt

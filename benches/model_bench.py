@@ -1,3 +1,4 @@
+import argparse
 import json
 import math
 import re
@@ -14,7 +15,7 @@ from measure import MeasureError, emit, run_cli, wrdata  # noqa: E402
 from model.biquad import Transadmittance  # noqa: E402
 from model.figures import figures  # noqa: E402
 from model.parameters import ParameterError, load  # noqa: E402
-from trimmed import Trim, environment, simulate  # noqa: E402
+from trimmed import CODES, Trim, environment, simulate  # noqa: E402
 
 MIDDLE_CODE = 128
 FREQUENCY_HZ = 50e6
@@ -140,8 +141,9 @@ def nodes_from_caps(text):
     return nodes
 
 
-def parameters_at(run_dir, code):
-    """Block runs at one code, their parameter file, and the model read back from it."""
+def parameters_at(run_dir, code, name):
+    """Block runs at one code, their parameter file model_NAME.json, and the model read back
+    from it."""
     point = operating_point(run_dir, code)
     freq, otas = ota_blocks(run_dir, code, point)
     nodes = core_nodes(run_dir, code)
@@ -154,7 +156,7 @@ def parameters_at(run_dir, code):
             "g3": ota["g3"],
             "noise": ota["noise"],
         }
-    path = run_dir / f"model_{code}.json"
+    path = run_dir / f"model_{name}.json"
     path.write_text(json.dumps(data, indent=2) + "\n")
     try:
         parameters = load(path)
@@ -168,12 +170,41 @@ def pair(value):
     return [value.real, value.imag]
 
 
+def trim_curve(run_dir, codes):
+    """Model and transistors at each code given, with no trim search."""
+    trim = Trim(run_dir)
+    for code in codes:
+        fc = parameters_at(run_dir, code, f"code{code}")[4]["fc_mhz"]
+        transistor_fc = trim.cutoff(code) / 1e6
+        emit(f"fc_code{code}_mhz", fc)
+        emit(f"transistor_fc_code{code}_mhz", transistor_fc)
+        emit(f"fc_error_code{code}_pct", abs(fc / transistor_fc - 1) * 100)
+
+
+def codes_list(text):
+    try:
+        codes = [int(word) for word in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a list of codes") from None
+    if not codes or any(not 0 <= code < CODES for code in codes) or len(set(codes)) != len(codes):
+        raise argparse.ArgumentTypeError(f"codes must be distinct, from 0 to {CODES - 1}")
+    return codes
+
+
 def main():
+    parser = argparse.ArgumentParser(prog="python3 benches/model_bench.py")
+    parser.add_argument("--codes", type=codes_list,
+                        help="comma-separated codes: the trim curve at these codes instead of the trimmed code")
+    args = parser.parse_args()
+
     run_dir = Path(environment("SIGNOFF_DIR"))
+    if args.codes:
+        trim_curve(run_dir, args.codes)
+        return
     trim = Trim(run_dir)
     code = trim.search()
     transistor_fc = trim.cutoff(code)
-    point, freq, otas, parameters, values = parameters_at(run_dir, code)
+    point, freq, otas, parameters, values = parameters_at(run_dir, code, "trimmed")
 
     emit("code", code)
     emit("transistor_fc_mhz", transistor_fc / 1e6)
@@ -209,7 +240,7 @@ def main():
     if code == MIDDLE_CODE:
         middle = values
     else:
-        middle = parameters_at(run_dir, MIDDLE_CODE)[4]
+        middle = parameters_at(run_dir, MIDDLE_CODE, "middle")[4]
     transistor_mid = trim.cutoff(MIDDLE_CODE)
     emit("fc_mid_mhz", middle["fc_mhz"])
     emit("transistor_fc_mid_mhz", transistor_mid / 1e6)
