@@ -998,3 +998,30 @@ Measurement code
   margins are read as before. On that run's records the fault now reads pm_out 0 (the loop does
   not regulate) at ss, tt and ff. A unit test covers a drifting level with the four other loops
   measured.
+
+Model cutoff from the schematic OTA
+-----------------------------------
+
+- **Seen:** the first model took the loop's transadmittances from the OTA blocks alone (the
+  schematic OTA biased by the DAC at the trimmed code and at the circuit's common modes). At tt,
+  code 110, it read 50.99 MHz against 49.95 MHz on the transistors (2.1%), with Q 1.08, up to
+  0.8 dB more gain near 35 MHz than the whole circuit's AC response, and about 7 deg more lag at
+  50 MHz (model bench, signoff sim, extracted core). It met the 3% row, but for the wrong Q.
+- **Cause, first part:** each OTA's forward transadmittance measured alone carries the gate-drain
+  overlap of its input devices (about 53 fF a side at tt), which reads as a lag and cancels its
+  source-node lead almost exactly (-0.2 deg at 50 MHz at tt). In the loop that overlap lies
+  between V1 and Vout, the same two nodes as the other OTA's forward path, so the loop sees
+  OTA1's forward less OTA3's reverse, and the reverse has to be measured too. The blocks' lead
+  is then 109 ps at tt.
+- **Cause, second part:** the drawn core's own two-port at 50 MHz (caps deck, extracted core)
+  gives leads of 352 ps (Gm1) and 229 ps (Gm3) at tt. A coupling between V1 and Vout moves the
+  two leads apart but leaves their sum, so the sum's rise from 217 to 581 ps is the drawn OTAs'
+  own source-node capacitance (wiring, and the merged fingers' junctions), which the schematic
+  OTA does not have. The split between the two is what a same-side coupling of about 27 fF
+  between the V1 and Vout trunks would give.
+- **Fix:** the caps deck now also prints the core's loop transadmittances (Gm1 = -Y21 and
+  Gm3 = Y12, a side, both modes), and the model takes Gm1(s) and Gm3(s) in the lead form through
+  those readings. The OTA blocks still give g3, the output noise, and their own Gm, phase and
+  output conductance, and the model prints the cutoff from the blocks' transadmittances beside
+  it (fc_blocks_mhz). The error fell to 0.03%, 0.24% and 0.21% at ss, tt and ff, and the model's
+  response lies within 0.12 dB of the transistors' up to 60 MHz at tt.

@@ -25,6 +25,12 @@ def labelled(items):
     return pairs
 
 
+def level_at_limit(level, im3):
+    """Tone level at which IM3 reaches the limit, from IM3 at one level. A cubic gives 2 dB of
+    IM3 for each dB of tone."""
+    return level * 10 ** ((IM3_LIMIT_DBC - im3) / 40)
+
+
 def im3_record(pairs):
     print("IM3 (dBc) against the level of each tone (mV peak differential), model")
     print("corner " + " ".join(f"{level:>7}" for level in TONES_MV) + "  level at -40 dBc (mV)")
@@ -32,8 +38,7 @@ def im3_record(pairs):
         g3 = [parameters[name]["g3"] for name in ("ota1", "ota2", "ota3")]
         filter_mode = biquad(parameters)
         values = [im3_dbc(filter_mode, g3, *TONES_HZ, level / 2e3) for level in TONES_MV]
-        # A cubic gives 2 dB of IM3 for each dB of tone
-        at_limit = 150 * 10 ** ((IM3_LIMIT_DBC - im3_dbc(filter_mode, g3, *TONES_HZ, 0.075)) / 40)
+        at_limit = level_at_limit(150, im3_dbc(filter_mode, g3, *TONES_HZ, 0.075))
         print(f"{label:<6} " + " ".join(f"{value:7.2f}" for value in values) + f"  {at_limit:7.1f}")
 
 
@@ -43,21 +48,31 @@ def trim_record(pairs):
         print(f"{label:<12} {figures(parameters)['fc_mhz']:8.3f}")
 
 
-def count_record(pairs, typical):
+def counts(results, typical):
     """Count of the test-mode oscillation over the gate and the cutoff it predicts, with the
-    factor fixed at the typical corner from the unquantised frequency."""
-    results = {label: figures(parameters) for label, parameters in pairs}
+    factor fixed at the typical corner from the unquantised frequency. results maps a label to
+    the model's fc_mhz and fosc_mhz."""
     if typical not in results:
         raise ParameterError(f"no corner {typical!r} for the factor")
     factor = results[typical]["fc_mhz"] / results[typical]["fosc_mhz"]
-    print(f"count against cutoff, model; factor fc/fosc {factor:.4f} from {typical}")
-    print("corner        fc    fosc  fosc/fc  count  predicted  error %")
+    rows = {}
     for label, values in results.items():
         count = math.floor(values["fosc_mhz"] * 1e6 * GATE_S)
         predicted = factor * count / GATE_S / 1e6
-        error = (predicted / values["fc_mhz"] - 1) * 100
+        rows[label] = {"count": count, "predicted_mhz": predicted,
+                       "error_pct": (predicted / values["fc_mhz"] - 1) * 100}
+    return factor, rows
+
+
+def count_record(pairs, typical):
+    results = {label: figures(parameters) for label, parameters in pairs}
+    factor, rows = counts(results, typical)
+    print(f"count against cutoff, model; factor fc/fosc {factor:.4f} from {typical}")
+    print("corner        fc    fosc  fosc/fc  count  predicted  error %")
+    for label, values in results.items():
+        row = rows[label]
         print(f"{label:<10} {values['fc_mhz']:6.2f}  {values['fosc_mhz']:6.2f}  {values['fosc_ratio']:7.4f}"
-              f"  {count:5d}  {predicted:9.2f}  {error:7.2f}")
+              f"  {row['count']:5d}  {row['predicted_mhz']:9.2f}  {row['error_pct']:7.2f}")
     ratios = np.array([values["fosc_ratio"] for values in results.values()])
     print(f"spread of fosc/fc: {(ratios.max() / ratios.min() - 1) * 100:.2f}%")
 

@@ -11,6 +11,7 @@ import pytest
 from measure import MeasureError
 from model import Biquad, ParameterError, Transadmittance, load
 from model.biquad import im3_dbc, input_noise, thermal_current
+from model import records
 from model.figures import figures
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -277,3 +278,21 @@ def test_reading_outside_the_sweep_fails():
     freq = np.logspace(6, 8, 41)
     with pytest.raises(MeasureError):
         bench.at_frequency(freq, np.ones(41, dtype=complex), 300e6)
+
+
+# RECORDS
+def test_count_against_a_typical_factor():
+    results = {"tt": {"fc_mhz": 50.0, "fosc_mhz": 40.0}, "ss": {"fc_mhz": 50.0, "fosc_mhz": 40.6}}
+    factor, rows = records.counts(results, "tt")
+    assert factor == pytest.approx(1.25)
+    assert rows["tt"]["count"] == 80
+    assert rows["ss"]["count"] == 81  # 81.2 periods in the gate
+    assert rows["ss"]["predicted_mhz"] == pytest.approx(50.625)
+    assert rows["ss"]["error_pct"] == pytest.approx(1.25)
+    with pytest.raises(ParameterError):
+        records.counts(results, "ff")
+
+
+def test_level_at_the_im3_limit():
+    assert records.level_at_limit(150, -46.0) == pytest.approx(150 * 10 ** (6 / 40))
+    assert records.level_at_limit(150, -34.0) == pytest.approx(150 * 10 ** (-6 / 40))
