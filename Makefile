@@ -109,8 +109,8 @@ crossings: build
 MODEL_DIR := build/model_records
 MODEL_CORNERS := ss tt ff
 MODEL_CROSSINGS := ss_low ff_high ff_high_lv
-# One mismatch sample a call, because signoff runs the samples of one call side by side
-MODEL_SEEDS := 11 12 13
+MODEL_SAMPLES := 3
+MODEL_SEED := 11
 
 .PHONY: model-records model-corners model-im3 model-count model-trim
 
@@ -150,15 +150,14 @@ model-count:
 
 model-im3 model-count: model-corners
 
-# Trim curve at nine codes at ss, nominal and on mismatch samples, model beside the transistors
+# Trim curve at nine codes at ss, nominal and on mismatch samples, model beside the transistors.
+# -j 1 runs the samples one after the other, one ngspice run at a time.
 model-trim: build
 	rm -rf $(MODEL_DIR)/trim
 	mkdir -p $(MODEL_DIR)/trim
 	$(PYTHON) benches/sweep_config.py signoff/tafbiquad.toml benches/model_records.toml model_trim \
 		>$(MODEL_DIR)/trim.toml
-	-signoff sim $(MODEL_DIR)/trim.toml model_trim --corner ss >$(MODEL_DIR)/trim/nominal.log 2>&1
-	for seed in $(MODEL_SEEDS); do \
-	  signoff sim $(MODEL_DIR)/trim.toml model_trim --corner ss --samples 1 --seed $$seed \
-		>$(MODEL_DIR)/trim/seed$$seed.log 2>&1; \
-	done
+	-signoff sim -j 1 $(MODEL_DIR)/trim.toml model_trim --corner ss >$(MODEL_DIR)/trim/nominal.log 2>&1
+	-signoff sim -j 1 $(MODEL_DIR)/trim.toml model_trim --corner ss --samples $(MODEL_SAMPLES) \
+		--seed $(MODEL_SEED) >$(MODEL_DIR)/trim/samples.log 2>&1
 	grep -h "^model_trim \|^row " $(MODEL_DIR)/trim/*.log | tee $(MODEL_DIR)/trim.txt

@@ -60,10 +60,10 @@ def odd_cubic(v, i, span):
         raise MeasureError("sweep and current must be equal 1-D arrays")
     inside = np.abs(v) <= span * (1 + 1e-9)
     v, i = v[inside], i[inside]
-    mirrored = np.interp(-v, v[np.argsort(v)], i[np.argsort(v)])
-    odd = (i - mirrored) / 2
-    if np.count_nonzero(v > 0) < 4 or np.max(v) < 0.9 * span or np.min(v) > -0.9 * span:
+    if np.count_nonzero(v > 0) < 4 or np.max(v) < 0.999 * span or np.min(v) > -0.999 * span:
         raise MeasureError(f"the sweep does not cover +/-{span:g} V")
+    order = np.argsort(v)
+    odd = (i - np.interp(-v, v[order], i[order])) / 2
     basis = np.column_stack([v, v ** 3, v ** 5])
     (g1, g3, _), *_ = np.linalg.lstsq(basis, odd, rcond=None)
     return float(g1), float(g3)
