@@ -12,7 +12,7 @@ Equations
 - Node admittances: Y11 = s C1 + G1 and Y22 = s C2 + G2. G1 holds OTA2's Gm as the damping, the
   outputs of OTA2 and OTA3, the mixer's 100 kohm and OTA1's input. C2 holds the 200 fF load.
 - Transadmittances in the lead form: Gm(s) = Gm (1 + s tau), through one reading at 50 MHz.
-- Response: H(s) = Gm1(s) / (Y11 Y22 + Gm1(s) Gm3(s)). The denominator stays a quadratic
+- Response: H(s) = Gm1(s) / D(s) with D = Y11 Y22 + Gm1(s) Gm3(s). D stays a quadratic
   a2 s^2 + a1 s + a0 with a2 = C1 C2 + Gm1 Gm3 tau1 tau3, a1 = C1 G2 + C2 G1 + Gm1 Gm3 (tau1 + tau3)
   and a0 = G1 G2 + Gm1 Gm3, so f0 = sqrt(a0/a2)/2 pi and Q = sqrt(a0 a2)/a1. The lead adds to a1
   and lowers Q. Ideal OTAs (G1 = Gm, G2 = 0, no lead) give w0 = Gm/sqrt(C1 C2) and
@@ -38,11 +38,12 @@ which the caps deck prints. Two terms make them differ from one OTA measured alo
 - each OTA's input overlap lies between V1 and Vout, like the other OTA's forward path, so the
   loop sees OTA1's forward less OTA3's reverse (and the reverse of that for Gm3);
 - the drawn OTAs carry more capacitance at their source nodes than the schematic OTA, which
-  raises the lead from 109 ps to 352 and 229 ps at tt.
+  raises the lead from 109 ps to 352 and 229 ps at tt. A coupling between V1 and Vout would only
+  move the two leads apart, while here their sum rises.
 
 The model also prints the cutoff from the OTA blocks' transadmittances alone (fc_blocks_mhz),
-which reads 1.8 to 2.6% high over the corners and crossings. The failures document (model cutoff from the schematic OTA) has the
-numbers.
+which reads 1.8 to 2.6% high over the corners and crossings. The failures document (model
+cutoff from the schematic OTA) has the numbers.
 
 Parameters
 ----------
@@ -62,8 +63,8 @@ that is not a finite number stops the run. ``python3 -m model FILE`` prints the 
      - caps deck on the core as simulated, at the code
    * - ota1 to ota3
      - forward and reverse admittance at 50 MHz, g3, output noise current at 10 MHz
-     - model_ota deck: the schematic OTA biased by the DAC at the code, at the whole circuit's
-       common modes and cm_in levels (model_op deck)
+     - model_ota deck: three schematic OTAs biased by the DAC at the code, each at its own nodes'
+       common modes and cm_in level in the whole circuit (model_op deck)
    * - frequency_hz, temperature_c, mixer_ohm
      - 50 MHz, the corner's temperature, 100 kohm
      - the bench
@@ -131,18 +132,18 @@ the model reads 52.19 MHz against 52.38 MHz (model_centre, b90db05).
      - 50.99
      - 51.12
 
-Q here is the quadratic's, with every loss and lead. It is not the figure of a two-pole fit to the
-AC response, which the design review quotes.
+Q here is the quadratic's, with every loss and lead counted, and not a fit to the whole circuit's
+AC response.
 
 The model's IM3 is 4.7 dB low at ss and 2.9 dB low at tt, and 2.1 dB high at ff. It keeps only the
-cubic of each OTA's DC transfer, at the block's common modes, and none of the common-mode
-rectification or the loss of saturation at the two-tone peak that the im3 bench sees, so it is no
-stand-in for that bench.
+cubic of each OTA's DC transfer at fixed common modes, while the im3 bench runs the whole circuit
+in transient with every order and the common-mode loops free, so the model is no stand-in for
+that bench.
 
 The planted fault c2_half_model (C2's MIMs at half area, make layout) was run by hand on a scratch
-copy of b0615cd with signoff sim at tt: the trimmed code fell to 56, the model read 49.87 MHz against 49.99 MHz at that code,
-and at code 128 it read 63.20 MHz against 63.87 MHz on the transistors, outside model_centre's 45
-to 55 MHz.
+copy of b0615cd with signoff sim at tt. The trimmed code fell to 56, where the model read
+49.87 MHz against 49.99 MHz, and at code 128 the model read 63.20 MHz against 63.87 MHz on the
+transistors, outside model_centre's 45 to 55 MHz.
 
 Records
 -------
