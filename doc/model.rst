@@ -345,3 +345,5 @@ Not run
 - IM3 against level beyond the cubic: the model has no fifth-order term, so its record says
   nothing about compression.
 - The count record with the model's own amplitude: the model places fosc at small signal.
+- signoff run, so neither the model bench in CI nor the c2_half_model entry through signoff's own
+  fault run. The fault was checked by hand as above.
