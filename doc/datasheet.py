@@ -381,11 +381,35 @@ def pending_reason(pending, config, row):
     return None
 
 
+def corner_of(where):
+    """The corner of a values.csv place: 'ss', 'ss sample 7' and 'ss, sigma of 30 samples' are all ss."""
+    return re.sub(r" sample \d+$", "", where.split(",")[0]).strip()
+
+
+def worst_samples(entries, specs):
+    """One entry a row and corner for figures printed sample by sample: the worst of them."""
+    kept, groups = [], {}
+    for run, entry in entries:
+        if re.fullmatch(r"\S+ sample \d+", entry["where"]):
+            groups.setdefault((entry["row"], corner_of(entry["where"])), []).append((run, entry))
+        else:
+            kept.append((run, entry))
+    for (row, corner), group in groups.items():
+        spec = specs.get(row, {})
+        def badness(item):
+            found = margin(spec, item[1]["value"])
+            return -found if found is not None else item[1]["value"]
+        run, entry = max(group, key=badness)
+        kept.append((run, dict(entry, where=f"{corner}, worst of {len(group)} samples")))
+    return kept
+
+
 def config_table(config, runs, pending, commit, whole):
     values = {}
+    specs_by_name = {spec["name"]: spec for spec in config.specs}
     for run in runs:
-        for entry in run.values:
-            values.setdefault(entry["row"], []).append((run, entry))
+        for run_, entry in worst_samples([(run, entry) for entry in run.values], specs_by_name):
+            values.setdefault(entry["row"], []).append((run_, entry))
     wheres = list(config.corners)
     for entries in values.values():
         for _, entry in entries:
@@ -403,7 +427,7 @@ def config_table(config, runs, pending, commit, whole):
         name = spec["name"]
         # A single-corner run judges every row at its corner, so rows held only at other corners are left out.
         entries = [(run, entry) for run, entry in values.get(name, [])
-                   if entry["where"] in spec.get("corners", [entry["where"]])]
+                   if corner_of(entry["where"]) in spec.get("corners", [corner_of(entry["where"])])]
         by_where = {entry["where"]: entry["value"] for _, entry in entries}
         cells = [f"`{name}`", limit_text(spec)] + [number(by_where[w]) if w in by_where else "" for w in wheres]
 

@@ -430,8 +430,9 @@ signoff/pending where it has a row.
      - C1 down to its floor and C2 set for Q 0.707 with the measured losses.
      - the datasheet's two-pole fit at each corner; own Q and peaking rows once the capacitance
        budget is redone.
-     - open: the response is not called Butterworth, and the datasheet gives the fitted Q and
-       peaking.
+     - open: Q 0.929, 0.968 and 0.946 with 1.01, 1.18 and 1.03 dB of peaking at ss, tt and ff
+       (measure.twopole, CI run of 729cd15). The response is not called Butterworth, and the
+       datasheet gives the fitted Q and peaking.
    * - K2
      - The gate-capacitance copy adds 461 fF a side to C1 in filter mode, so the MIM is only 18%
        of C1.
@@ -457,13 +458,16 @@ signoff/pending where it has a row.
      - medium
      - Every figure names the commit of its run and is taken again when the circuit changes.
      - the datasheet generator, which names its run; the caps bench in CI.
-     - open until the caps figures are taken from the final run.
+     - fixed: the README gives C1's change at the trimmed codes from the caps deck inside the
+       model bench, +4.13%, +1.66% and +1.43% at ss, tt and ff (CI run of 729cd15), and the
+       datasheet names the run of every figure.
    * - K6
      - CI over its 30-minute aim, and pip refused on a Python that the distribution manages.
      - medium
      - CI within its aim, with a virtual environment of its own.
      - the clean-clone CI run.
-     - open.
+     - open: 21.5 minutes on 8 cores for 729cd15, within the aim, but no virtual environment
+       yet.
    * - K7
      - The failures document and this review are long.
      - low

@@ -103,8 +103,8 @@ parasitics in OpenSTA and reads the detailed router's report.
    * - clk
      - 50 ns
    * - osc
-     - 5 ns, above the fastest oscillation of any trim code (about 100 MHz) and the
-       counter's saturation at 127.5 MHz
+     - 5 ns, above the fastest oscillation of any trim code (about 75 MHz, from a top-code
+       cutoff of 94 MHz at ss_low) and the counter's saturation at 127.5 MHz
    * - clock relation
      - asynchronous, as every crossing is synchronised and the count is captured only after
        the echo of the closed gate

@@ -3,9 +3,10 @@ current_design osc_counter
 # CLOCKS
 create_clock -name clk -period 50 [get_ports clk]
 
-# The top trim code takes the cutoff to about 130 MHz at ss (a span of 3.2 from code 0), and the
-# test-mode oscillation runs at 0.75 to 0.78 of the cutoff, so near 100 MHz at most. A 5 ns period
-# leaves a margin of two over that, and over the counter's own saturation at 127.5 MHz.
+# The top trim code takes the cutoff to about 94 MHz at the fast-transistor crossing ss_low (trim
+# bench, CI run of 729cd15), and the test-mode oscillation runs at 0.75 to 0.78 of the cutoff, so
+# near 75 MHz at most. A 5 ns period leaves a margin of over two on that, and is above the
+# counter's own saturation at 127.5 MHz.
 create_clock -name osc -period 5 [get_ports osc]
 
 # clear and gate cross into osc through two-flop synchronisers and come back the same way, and

@@ -103,3 +103,19 @@ def test_document_needs_both_markers(tmp_path):
     document.write_text(f"# Title\n\n{datasheet.BEGIN}\nold\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.replace_generated(document, "new")
+
+
+def test_samples_collapse_to_their_worst_in_both_orders():
+    spec = {"latch": {"name": "latch", "max": 200}}
+    for order in ((12.0, 173.1), (173.1, 12.0)):
+        entries = [(None, {"row": "latch", "where": f"ss sample {k + 1}", "value": v})
+                   for k, v in enumerate(order)]
+        ((_, entry),) = datasheet.worst_samples(entries, spec)
+        assert entry["value"] == pytest.approx(173.1)
+        assert entry["where"] == "ss, worst of 2 samples"
+
+
+def test_statistic_places_keep_their_corner():
+    assert datasheet.corner_of("ss, sigma of 30 samples") == "ss"
+    assert datasheet.corner_of("ss sample 246") == "ss"
+    assert datasheet.corner_of("ff_high_lv") == "ff_high_lv"
