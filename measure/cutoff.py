@@ -11,7 +11,8 @@ CODE_COUNT = 256
 HALF_POWER_DB = 10 * np.log10(2)
 
 
-def fc_3db(freq, response):
+def magnitude(freq, response):
+    """Frequency and |response| as float arrays, checked to be one positive, rising sweep."""
     freq = np.asarray(freq, dtype=float)
     mag = np.abs(np.asarray(response))
     if freq.ndim != 1 or freq.shape != mag.shape or len(freq) < 2:
@@ -20,6 +21,11 @@ def fc_3db(freq, response):
         raise MeasureError("frequency must be positive and strictly increasing")
     if not np.all(np.isfinite(mag)) or np.any(mag <= 0):
         raise MeasureError("magnitude must be finite and positive")
+    return freq, mag
+
+
+def fc_3db(freq, response):
+    freq, mag = magnitude(freq, response)
 
     level_db = 20 * np.log10(mag)
     target_db = level_db[0] - HALF_POWER_DB

@@ -11,18 +11,6 @@ ITERATIONS = 100
 TOLERANCE = 1e-12
 
 
-def _magnitude(freq, response):
-    freq = np.asarray(freq, dtype=float)
-    mag = np.abs(np.asarray(response))
-    if freq.ndim != 1 or freq.shape != mag.shape or len(freq) < 2:
-        raise MeasureError("frequency and magnitude must be equal 1-D arrays of two or more points")
-    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
-        raise MeasureError("frequency must be positive and strictly increasing")
-    if not np.all(np.isfinite(mag)) or np.any(mag <= 0):
-        raise MeasureError("magnitude must be finite and positive")
-    return freq, mag
-
-
 def _log_model(params, freq):
     """ln|H| and its derivatives by ln K, ln f0 and ln Q."""
     log_gain, log_f0, log_q = params
@@ -54,7 +42,7 @@ def _first_guess(freq, mag):
 def fit(freq, response, span=SPAN):
     """f0 (Hz), Q and K of K / sqrt((1 - x^2)^2 + (x/Q)^2), x = f/f0, fitted to ln|H| up to
     span times the -3 dB cutoff."""
-    freq, mag = _magnitude(freq, response)
+    freq, mag = cutoff.magnitude(freq, response)
     fc = cutoff.fc_3db(freq, mag)
     inside = freq <= span * fc
     if np.count_nonzero(inside) < MIN_POINTS:
@@ -90,7 +78,7 @@ def fit(freq, response, span=SPAN):
 
 def peaking_db(freq, response):
     """Largest gain over the lowest-frequency gain, in dB, or 0 with no peak."""
-    _, mag = _magnitude(freq, response)
+    _, mag = cutoff.magnitude(freq, response)
     return max(0.0, float(20 * np.log10(np.max(mag) / mag[0])))
 
 
