@@ -86,7 +86,9 @@ Results on the corners, model against the whole circuit's benches. The model fig
 ``make model-im3 model-count`` on 9ae8165 (core extracted, other blocks from their schematics),
 and ``signoff sim`` of the model bench at each corner on b90db05 gave the same figures. The
 benches' noise, IM3 and fosc/fc are the README's, from the CI run of 2749637. At code 128 at tt
-the model reads 52.19 MHz against 52.38 MHz (model_centre, b90db05).
+the model reads 52.19 MHz against 52.38 MHz (model_centre, b90db05). The CI run of a clean clone of
+729cd15 gave the same figures: model_cutoff 0.027%, 0.243% and 0.211% at ss, tt and ff, and
+model_centre 52.19 MHz.
 
 .. list-table::
    :header-rows: 1
