@@ -5,11 +5,11 @@ from pathlib import Path
 
 import numpy as np
 
+from measure.counter import GATE_S, count_error_pct
 from model.biquad import im3_dbc
 from model.figures import TONES_HZ, biquad, figures
 from model.parameters import ParameterError, load
 
-GATE_S = 40 * 50e-9  # 40 periods of the 20 MHz clock
 TONES_MV = (50, 75, 100, 125, 150, 200, 250, 300)  # peak differential, each tone
 IM3_LIMIT_DBC = -40.0
 
@@ -58,9 +58,8 @@ def counts(results, typical):
     rows = {}
     for label, values in results.items():
         count = math.floor(values["fosc_mhz"] * 1e6 * GATE_S)
-        predicted = factor * count / GATE_S / 1e6
-        rows[label] = {"count": count, "predicted_mhz": predicted,
-                       "error_pct": (predicted / values["fc_mhz"] - 1) * 100}
+        rows[label] = {"count": count, "predicted_mhz": factor * count / GATE_S / 1e6,
+                       "error_pct": count_error_pct(count, factor, values["fc_mhz"] * 1e6)}
     return factor, rows
 
 
