@@ -76,18 +76,6 @@ XSd2g d2 ten v1p vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32
 XSd2t d2 ten v1n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSd2u d2 tenb v1n vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=17 ps=17
 
-* GATE-CAPACITANCE COPY
-* Replaces in filter mode what C1 gains in test mode, where OTA2's gates lose the bootstrap of its
-* degeneration and its lag reads as capacitance. The channel and body go to ground in filter mode and
-* to the device's own gate in test mode, where it adds only the deep n-well junction. W 120 leaves C1
-* +2.2%, -0.4% and +0.2% apart between modes at ss, tt and ff (caps bench, code 64).
-XGp xg1 v1p xg1 xg1 sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=24 ad=34.8 as=34.8 pd=249 ps=249
-XGn xg2 v1n xg2 xg2 sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=24 ad=34.8 as=34.8 pd=249 ps=249
-XSg1f xg1 tenb vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
-XSg1t xg1 ten v1p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSg2f xg2 tenb vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
-XSg2t xg2 ten v1n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
 * TEST-MODE SHUNT
 * About 5.5 kohm across V1, near Gm2'/1.6 (caps bench at ss, tt and ff)
 XSh v1p v1n ten tenb vdd vss shunt
@@ -117,18 +105,11 @@ XMu2n vdd v1n outn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=1.1
 XRec v1p v1n outp outn vn1 vn3 ibias1 vdd vss recovery
 
 * CAPACITORS
-* Totals of 1.69 pF at V1 and 1.56 pF at Vout per side at 50 MHz, differential, filter mode (caps
-* bench, tt, code 64). The gate-capacitance copy fixed C1 near 1.7 pF, so C2 went from 24.4 to 22.8 um
-* to put code 64 at 49.8 MHz at tt, with a Q a little above Butterworth (0.4 dB peak).
-* The drawn core's wiring adds about 350 fF at each V1 node and 220 fF at each Vout node (extracted,
-* capacitance only). The two common-mode loops in test mode need capacitance to ground at both
-* nodes, and the trim range at ff, 85 C, 1.62 V is set mostly by C2 through Q, so C1 grows and C2
-* shrinks: at 14.6 and 18.5 um the V1 and Vout loops in test mode keep 53.4 and 50.7 deg at ss,
-* and ff_high_lv trims at code 218 (cmloop and trim, extracted core).
-XC1p v1p vss sky130_fd_pr__cap_mim_m3_1 w=14.6 l=14.6
-XC1n v1n vss sky130_fd_pr__cap_mim_m3_1 w=14.6 l=14.6
-XC2p outp vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
-XC2n outn vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+* C1 is what the OTAs, switches and wiring put on V1 (about 1.48 pF a side), with no MIM. C2 is a
+* PMOS in inversion to vdd, so neither node holds a MIM and the cap corners leave Q alone. W 115
+* sets Q near 0.72 at the trimmed code (two-pole fit, extracted core).
+XC2p vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=115 l=1 nf=23 ad=33.4 as=33.4 pd=240 ps=240
+XC2n vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=115 l=1 nf=23 ad=33.4 as=33.4 pd=240 ps=240
 .ends biquad_core
 
 .subckt shunt v1p v1n ten tenb vdd vss
