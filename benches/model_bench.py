@@ -15,7 +15,7 @@ from measure import MeasureError, emit, run_cli, wrdata  # noqa: E402
 from model.biquad import Transadmittance  # noqa: E402
 from model.figures import figures  # noqa: E402
 from model.parameters import ParameterError, load  # noqa: E402
-from trimmed import CODES, Trim, environment, simulate  # noqa: E402
+from trimmed import CODES, Trim, echoed, environment, simulate  # noqa: E402
 
 MIDDLE_CODE = 128
 FREQUENCY_HZ = 50e6
@@ -28,29 +28,6 @@ NODES = {"c1": "c1_dm_{mode}_ff", "c2": "c2_dm_{mode}_ff", "g1": "g1_dm_{mode}_u
          "g2": "g2_dm_{mode}_us"}
 LOOPS = {"gm1": "gm1_{mode}_{part}_us", "gm3": "gm3_{mode}_{part}_us"}
 MODES = ("filter", "test")
-
-
-def echoed(text, names):
-    """Values that a deck printed as 'name = number', each exactly once."""
-    found = {}
-    for line in text.splitlines():
-        match = re.match(r"\s*(\w+)\s*=\s*(\S+)\s*$", line)
-        if not match or match.group(1) not in names:
-            continue
-        name = match.group(1)
-        if name in found:
-            raise MeasureError(f"{name} printed twice")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise MeasureError(f"{name} = {match.group(2)} is not a number") from None
-        if not math.isfinite(value):
-            raise MeasureError(f"{name} = {match.group(2)} is not finite")
-        found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise MeasureError(f"not printed: {', '.join(missing)}")
-    return found
 
 
 def odd_cubic(v, i, span):

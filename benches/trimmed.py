@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -23,6 +24,29 @@ def environment(name):
     if not value:
         raise MeasureError(f"${name} is not set; run this through signoff")
     return value
+
+
+def echoed(text, names):
+    """Values that a deck printed as 'name = number', each exactly once."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if not match or match.group(1) not in names:
+            continue
+        name = match.group(1)
+        if name in found:
+            raise MeasureError(f"{name} printed twice")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise MeasureError(f"{name} = {match.group(2)} is not a number") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} = {match.group(2)} is not finite")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"not printed: {', '.join(missing)}")
+    return found
 
 
 def compose(deck, run_dir, stem, params, drop=None):
@@ -203,6 +227,16 @@ def testmode_bench(run_dir, code, trim, noise_pa_rthz):
 T_ON = 0.5e-6
 
 
+CAPS = ("c1_dm_filter_ff", "c1_dm_test_ff", "c1_dm_change_pct", "c2_dm_filter_ff", "c2_dm_test_ff",
+        "c2_dm_change_pct", "c1_cm_filter_ff", "c1_cm_test_ff", "c2_cm_filter_ff", "c2_cm_test_ff")
+
+
+def caps_bench(run_dir, code, trim):
+    printed = echoed(simulate("caps.sp", run_dir, "caps", code=code), CAPS)
+    for name in CAPS:
+        emit(name, printed[name])
+
+
 def startmargin_bench(run_dir, code, trim):
     simulate("startmargin.sp", run_dir, "startmargin", code=code)
     margin, crossing_hz, gm = startmargin.from_runs(run_dir)
@@ -215,7 +249,7 @@ def startmargin_bench(run_dir, code, trim):
 def main():
     parser = argparse.ArgumentParser(prog="python3 benches/trimmed.py")
     parser.add_argument("bench", choices=["filter", "noise", "im3", "gain", "testmode",
-                                          "startmargin"])
+                                          "startmargin", "caps"])
     parser.add_argument("--noise-pa-rthz", type=float, default=10.0,
                         help="input noise density that sizes the test-mode start current")
     args = parser.parse_args()
@@ -232,6 +266,8 @@ def main():
         im3_bench(run_dir, code, trim)
     elif args.bench == "gain":
         gain_bench(run_dir, code, trim)
+    elif args.bench == "caps":
+        caps_bench(run_dir, code, trim)
     elif args.bench == "startmargin":
         startmargin_bench(run_dir, code, trim)
     else:

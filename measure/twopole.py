@@ -107,13 +107,20 @@ def main():
     parser.add_argument("--code", type=int,
                         help="trim code whose record trim_CODE.txt is fitted (default: the trimmed code)")
     parser.add_argument("--codes", type=int, default=cutoff.CODE_COUNT, help="number of trim codes")
+    parser.add_argument("--middle-code", type=int, default=cutoff.MIDDLE_CODE,
+                        help="code whose cutoff is printed as fc_mid_mhz")
     parser.add_argument("--span", type=float, default=SPAN, help="fit window, in cutoffs")
     args = parser.parse_args()
 
+    # Without a code the whole trim run is summed up, and its trimmed code is fitted
     directory = run_dir(args.dir)
     code = args.code
     if code is None:
-        code = trimmed_code(cutoff.read_trim_runs(directory, code_count=args.codes))
+        summary = cutoff.trim_summary(cutoff.read_trim_runs(directory, code_count=args.codes),
+                                      middle_code=args.middle_code)
+        for name in ("fc_mhz", "fc_mid_mhz", "step_pct"):
+            emit(name, summary[name])
+        code = summary["code"]
     result = from_record(directory / f"trim_{code}.txt", args.span)
     emit("code", code)
     emit("f0_mhz", result["f0_hz"] / 1e6)

@@ -243,15 +243,6 @@ def test_caps_log_with_a_bad_or_missing_value_fails(name):
         bench.nodes_from_caps((CASES / name).read_text())
 
 
-def test_echoed_value_printed_twice_fails():
-    with pytest.raises(MeasureError):
-        bench.echoed("vn1 = 0.2\nvn1 = 0.3\n", ["vn1"])
-
-
-def test_echoed_reads_ngspice_exponents():
-    assert bench.echoed("noise1 = 4.4074E-12\n", ["noise1"]) == {"noise1": 4.4074e-12}
-
-
 def test_odd_cubic_of_a_known_polynomial():
     v = np.linspace(-0.2, 0.2, 81)
     current = 4e-4 * v - 8e-4 * v ** 3 + 1e-3 * v ** 5 + 3e-6 + 2e-5 * v ** 2

@@ -147,3 +147,17 @@ def test_compose_leaves_out_the_dropped_lines(tmp_path, monkeypatch):
     assert "@m." not in kept and "@m." in full
     assert ".param code=7" in kept
     assert "wrdata im3.txt vout" in kept
+
+
+def test_echoed_value_printed_twice_fails():
+    with pytest.raises(MeasureError):
+        trimmed.echoed("vn1 = 0.2\nvn1 = 0.3\n", ["vn1"])
+
+
+def test_echoed_reads_ngspice_exponents():
+    assert trimmed.echoed("noise1 = 4.4074E-12\n", ["noise1"]) == {"noise1": 4.4074e-12}
+
+
+def test_echoed_missing_value_fails():
+    with pytest.raises(MeasureError):
+        trimmed.echoed("vn1 = 0.2\n", ["vn1", "vn3"])

@@ -119,12 +119,19 @@ def test_command_line_fits_the_trimmed_code(tmp_path):
         f0 = 50e6 / u * share
         write_record(tmp_path / f"trim_{code}.txt", freq, biquad(freq, f0, q if code == 2 else 0.7, 10.0))
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    done = subprocess.run([sys.executable, "-m", "measure.twopole", "--codes", "5"], cwd=ROOT,
-                          env=env, capture_output=True, text=True, timeout=60)
+    done = subprocess.run([sys.executable, "-m", "measure.twopole", "--codes", "5", "--middle-code", "1"],
+                          cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
     assert done.returncode == 0, done.stderr
     figures = dict(line.split(" = ") for line in done.stdout.splitlines())
     assert int(figures["code"]) == 2
     assert float(figures["q"]) == pytest.approx(0.9, rel=1e-3)
+    assert float(figures["fc_mhz"]) == pytest.approx(50.0, rel=2e-3)
+    b7 = 1 / 0.7**2 - 2
+    u7 = np.sqrt((-b7 + np.sqrt(b7 * b7 + 4)) / 2)
+    fc = [50.0 / u * share * (u if code == 2 else u7) for code, share in enumerate([0.9, 0.95, 1.0, 1.05, 1.1])]
+    steps = [100 * abs(high - low) / min(high, low) for low, high in zip(fc, fc[1:])]
+    assert float(figures["fc_mid_mhz"]) == pytest.approx(fc[1], rel=2e-3)
+    assert float(figures["step_pct"]) == pytest.approx(max(steps), rel=0.02)
 
 
 def test_command_line_fails_without_records(tmp_path):
