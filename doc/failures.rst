@@ -1025,3 +1025,15 @@ Model cutoff from the schematic OTA
   output conductance, and the model prints the cutoff from the blocks' transadmittances beside
   it (fc_blocks_mhz). The error fell to 0.03%, 0.24% and 0.21% at ss, tt and ff, and the model's
   response lies within 0.12 dB of the transistors' up to 60 MHz at tt.
+
+C2 as a MIM once C1 lost its own
+--------------------------------
+
+- **Seen:** with the gate-capacitance copy and C1's MIM taken out and C2 a 20 um MIM, Q at the
+  trimmed code read 0.709, 0.746 and 0.748 at ss, tt and ff (two-pole fit, provisional extracted
+  core of a1c4567's parent with the devices edited). The 5% between ss and tt is mostly the
+  MIM's high corner at ss, and the count follows Q about one for one near 0.707.
+- **Cause:** C1 then holds no MIM and C2 about half, so the cap corners move C2 alone.
+- **Fix:** C2 is a PMOS capacitor in inversion to vdd, so neither node holds a MIM. A 10 um MIM
+  on all four nodes with a W 120 PMOS beside C2's was also tried: Q read 0.761 to 0.772 and ff
+  trimmed at code 195, because the MIM put 200 fF back on C1.
