@@ -55,13 +55,6 @@ set core::devices {
     XSd2t nfet_01v8_lvt 4    0.15 1  1  {d2 ten v1n vss}
     XSd2u pfet_01v8_lvt 4    0.35 2  1  {d2 tenb v1n vdd}
 
-    XGp   nfet_01v8_lvt 5    0.5  12 2  {xg1 v1p xg1 xg1}
-    XGn   nfet_01v8_lvt 5    0.5  12 2  {xg2 v1n xg2 xg2}
-    XSg1f nfet_01v8_lvt 5    0.15 1  2  {xg1 tenb vss vss}
-    XSg1t nfet_01v8_lvt 2    0.15 1  1  {xg1 ten v1p vss}
-    XSg2f nfet_01v8_lvt 5    0.15 1  2  {xg2 tenb vss vss}
-    XSg2t nfet_01v8_lvt 2    0.15 1  1  {xg2 ten v1n vss}
-
     XMc1p pfet_01v8_lvt 4    0.5  2  1  {v1p outp vss v1p}
     XMc1n pfet_01v8_lvt 4    0.5  2  1  {v1n outn vss v1n}
     XMc2p pfet_01v8_lvt 4    0.5  2  1  {outp v1p vss outp}
@@ -86,6 +79,9 @@ set core::devices {
     XMr   pfet_01v8     2    1    1  1  {rc_g rc_pb vdd vdd}
     XMe1  nfet_01v8     2    0.5  1  1  {v1p rc_g outp vss}
     XMe2  nfet_01v8     2    0.5  1  1  {v1n rc_g outn vss}
+
+    XC2p  pfet_01v8_lvt 5    1    23 1  {vdd outp vdd vdd}
+    XC2n  pfet_01v8_lvt 5    1    23 1  {vdd outn vdd vdd}
 }
 
 # Poly resistors: name, generator, width, length of a bar, bars in series, nets (a b body). The
@@ -99,37 +95,37 @@ set core::resistors {
     XRf3  res_high_po_0p35 0.35 25 10 {vn3 rc_f3 vss}
 }
 
-# MIM capacitors from the top down: name, side, nets (top plate, bottom plate)
+# MIM capacitors over the OTAs, left to right: name, side, nets (top plate, bottom plate)
 set core::capacitors {
-    XC2p 18.5 {outp vss}
-    XC1p 14.6 {v1p vss}
     XCf  14   {rc_f1 rc_f3}
-    XC1n 14.6 {v1n vss}
-    XC2n 18.5 {outn vss}
 }
 
-# Rows from the bottom up; a name takes all copies of a device, name.k one copy. In a dnwell row
-# each device sits in its own deep n-well.
+# Rows from the bottom up; a name takes all copies of a device, name.k one copy. The rows of V1
+# and Vout sit together between the bias rows and the recovery rows, level with the OTAs' V1 and
+# Vout pins, so their trunks run no further than the OTAs need. The clamps alternate their order,
+# so the leftmost terminals on each side, which set the lengths of the bands, are even.
 set core::rows {
     {XMq.0 XMq.1}
     {XMq.2 XMq.3}
-    {XMr1 XMr2 XRr XSr2 XSr3 XSg1f XSg2f XSg1t XSg2t}
-    {XMr3 XMr4 XSr1 XMo XSq XBi1 XBi3 XBi2 XBi4}
-    {dnwell XGn XGp}
+    {XMr1 XMr2 XRr XSr2 XSr3}
     {XStp1 XSfp1 XStp2 XSfp2 XSfn2 XStn2 XSfn1 XStn1}
+    {XSn XSp XRp XRn}
     {XDn1}
     {XDn2}
     {XDp2 XSd2t XSd2f XSd2u XSd2g XSd1g XSd1u XSd1f XSd1t XDp1}
-    {XMc1p XMc2p XMu1p XMu2p XMu2n XMu1n XMc2n XMc1n}
-    {XM1 XM3 XMt XMb2 XMr XRp XSn XSp XRn}
-    {XRf1 XRf3 XMb1 XMl1 XMl3 XMs1 XMs3 XMe1 XMe2}
+    {XMc1p XMc1n XMc2n XMc2p XMu1p XMu1n XMu2n XMu2p XMe1 XMe2}
+    {XC2p}
+    {XC2n}
+    {XMr3 XMr4 XSr1 XMo XSq XBi1 XBi3 XBi2 XBi4}
+    {XM1 XM3 XMt XMb2 XMr}
+    {XRf1 XRf3 XMb1 XMl1 XMl3 XMs1 XMs3}
 }
 
 # Trunk order, left to right, in pairs where the circuit is symmetric. Each | leaves one pitch
 # empty, to keep the capacitors' nodes apart. The ground trunk runs between V1p and V1n, where a
 # bridge would count twice in C1.
 set core::trunks {
-    v1p | vss | v1n | vdd | outp | outn | o2p | o2n | d1 d2 xg1 xg2 sh_rp sh_rn vn1 vn3 rc_f1
+    v1p | vss | v1n | vdd | outp | outn | o2p | o2n | d1 d2 sh_rp sh_rn vn1 vn3 rc_f1
     rc_f3 rc_d1 rc_d3 rc_ct rc_pb rc_g rc_x test_en ten tenb ibias1 ibias2 ibias3 qd pg ng rs ishunt
     cm1 cm2 cm3 vnref vtune_n vtune_p
 }
@@ -208,7 +204,8 @@ proc core::outline {shapes} {
 }
 
 # A piece: one generated cell, with its outline and its terminals (net side x y) about its origin.
-# Bottom terminals are read where the contact column ends, top ones at the gate contact's top.
+# Bottom terminals are read where the contact column ends, the gate at the top of its rightmost
+# contact, the one nearest the trunks.
 proc core::mos {model width length fingers nets} {
     lassign $nets drain gate source body
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model w $width l $length nf $fingers \
@@ -243,7 +240,7 @@ proc core::mos {model width length fingers nets} {
     set pads [lsort -real -index 0 $pads]
     lassign [bounds $pads] x1 y1 x2 y2
     set straps [list [list m1 [expr {$x1 - 0.06}] [expr {$y1 - 0.03}] [expr {$x2 + 0.06}] [expr {$y2 + 0.03}]]]
-    lassign [lindex $pads 0] x1 y1 x2 y2
+    lassign [lindex $pads end] x1 y1 x2 y2
     lappend terminals [list $gate top [expr {($x1 + $x2) / 2}] $y2]
     return [list $cell [outline $shapes] $terminals $straps]
 }
@@ -350,35 +347,27 @@ proc core::spread {nets} {
     return [concat $order $quiet]
 }
 
-# A row's pieces, each item's as one list, and whether it is a deep n-well row
+# A row's pieces, each item's as one list
 proc core::make {items} {
-    set deep [expr {[lindex $items 0] eq "dnwell"}]
-    if {$deep} {set items [lrange $items 1 end]}
     set made {}
     foreach item $items {lappend made [pieces $item]}
-    return [list $made $deep]
+    return $made
 }
 
 # Width of a row as row places it
-proc core::span {made deep} {
+proc core::span {made} {
     variable gap
     set x 0
-    set right 0
-    foreach pieces $made {
-        if {$deep} {set x [expr {$x + 2.6}]}
-        foreach piece $pieces {
-            lassign [lindex $piece 1] x1 y1 x2 y2
-            set x [expr {$x + $x2 - $x1 + $gap}]
-        }
-        set right [expr {$x - $gap + ($deep ? 2.4 : 0)}]
-        if {$deep} {set x [expr {$x + 8.9}]}
+    foreach piece [concat {*}$made] {
+        lassign [lindex $piece 1] x1 y1 x2 y2
+        set x [expr {$x + $x2 - $x1 + $gap}]
     }
-    return $right
+    return [expr {$x - $gap}]
 }
 
 # One row from its bottom edge, starting at x; returns its top and right edges. Bands are recorded
 # for the trunks.
-proc core::row {made deep base x} {
+proc core::row {made base x} {
     variable band
     variable gap
     variable bars
@@ -395,66 +384,33 @@ proc core::row {made deep base x} {
             }
         }
     }
-    if {$deep && "vdd" ni $below} {lappend below vdd}
     set below [spread $below]
     set above [spread $above]
-    set margin [expr {$deep ? 6.5 : 0}]
-    set floor [expr {$base + [llength $below] * $band + 1.2 + $margin}]
+    set floor [expr {$base + [llength $below] * $band + 1.2}]
 
     # devices side by side on a common floor
     load biquad_core
     set top $floor
     set ends {}
-    set groups {}
-    foreach pieces $made {
-        if {$deep} {set x [expr {$x + 2.6}]}
-        set start $x
-        foreach piece $pieces {
-            lassign $piece cell outline terminals straps
-            lassign $outline x1 y1 x2 y2
-            set dx [expr {$x - $x1}]
-            set dy [expr {$floor - $y1}]
-            box values 0 0 0 0
-            getcell $cell child 0 0 parent [um $dx] [um $dy]
-            foreach strap $straps {
-                lassign $strap layer a b c d
-                rect $layer [expr {$a + $dx}] [expr {$b + $dy}] [expr {$c + $dx}] [expr {$d + $dy}]
-            }
-            foreach terminal $terminals {
-                lassign $terminal net side tx ty
-                lappend ends [list $net $side [expr {$tx + $dx}] [expr {$ty + $dy}]]
-            }
-            set top [expr {max($top, $y2 + $dy)}]
-            set x [expr {$x + $x2 - $x1 + $gap}]
+    foreach piece [concat {*}$made] {
+        lassign $piece cell outline terminals straps
+        lassign $outline x1 y1 x2 y2
+        set dx [expr {$x - $x1}]
+        set dy [expr {$floor - $y1}]
+        box values 0 0 0 0
+        getcell $cell child 0 0 parent [um $dx] [um $dy]
+        foreach strap $straps {
+            lassign $strap layer a b c d
+            rect $layer [expr {$a + $dx}] [expr {$b + $dy}] [expr {$c + $dx}] [expr {$d + $dy}]
         }
-        lappend groups [list $start [expr {$x - $gap}]]
-        if {$deep} {set x [expr {$x + 8.9}]}   ;# deep n-wells 6.3 um apart
+        foreach terminal $terminals {
+            lassign $terminal net side tx ty
+            lappend ends [list $net $side [expr {$tx + $dx}] [expr {$ty + $dy}]]
+        }
+        set top [expr {max($top, $y2 + $dy)}]
+        set x [expr {$x + $x2 - $x1 + $gap}]
     }
     set right [expr {$x - $gap}]
-
-    # Each item of a deep row gets its own deep n-well: a tapped n-well ring round its
-    # isolated p-well.
-    if {$deep} {
-        set dy1 [expr {$floor - 1.6}]
-        set dy2 [expr {$top + 1.6}]
-        foreach group $groups {
-            lassign $group start end
-            set dx1 [expr {$start - 2.0}]
-            set dx2 [expr {$end + 2.0}]
-            rect dnwell $dx1 $dy1 $dx2 $dy2
-            rect nwell [expr {$dx1 - 0.4}] [expr {$dy1 - 0.4}] [expr {$dx2 + 0.4}] [expr {$dy2 + 0.4}]
-            rect pwell [expr {$dx1 + 1.03}] [expr {$dy1 + 1.03}] [expr {$dx2 - 1.03}] [expr {$dy2 - 1.03}]
-            set tx [expr {$dx1 + 0.3}]
-            rect nsd [expr {$tx - 0.3}] [expr {$dy1 + 0.5}] [expr {$tx + 0.3}] [expr {$dy2 - 0.5}]
-            rect li [expr {$tx - 0.085}] [expr {$dy1 + 0.55}] [expr {$tx + 0.085}] [expr {$dy2 - 0.55}]
-            rect nsc [expr {$tx - 0.085}] [expr {$dy1 + 0.65}] [expr {$tx + 0.085}] [expr {$dy2 - 0.65}]
-            rect m1 [expr {$tx - 0.145}] [expr {$dy1 + 0.6}] [expr {$tx + 0.145}] [expr {$dy2 - 0.6}]
-            rect mcon [expr {$tx - 0.085}] [expr {$dy1 + 0.66}] [expr {$tx + 0.085}] [expr {$dy2 - 0.66}]
-            lappend ends [list vdd bottom $tx [expr {$dy1 + 0.7}]]
-            set right [expr {$dx2 + 0.4}]
-        }
-        set top [expr {$dy2 + 0.4 + $margin}]
-    }
 
     # terminals run in metal1 to their band and drop a via
     set ceiling [expr {$top + 1.2}]
@@ -508,15 +464,15 @@ proc draw_biquad_core {{outdir .}} {
     set rows {}
     set width 0
     foreach items $core::rows {
-        lassign [core::make $items] made deep
-        set span [core::span $made $deep]
-        lappend rows [list $made $deep $span]
+        set made [core::make $items]
+        set span [core::span $made]
+        lappend rows [list $made $span]
         set width [expr {max($width, $span)}]
     }
     set y 0
     foreach row $rows {
-        lassign $row made deep span
-        set y [lindex [core::row $made $deep $y [expr {$width - $span}]] 0]
+        lassign $row made span
+        set y [lindex [core::row $made $y [expr {$width - $span}]] 0]
     }
     set height $y
 
@@ -535,9 +491,11 @@ proc draw_biquad_core {{outdir .}} {
         core::add $net $y
     }
 
-    # OTAs right of the channel, with room for the stacks of their eleven left pins
+    # OTAs right of the channel, with room for the stacks of their eleven left pins, and with
+    # their Vout pins level with the rows that carry Vout
     set x [expr {$channel + 14.0}]
-    set y [core::otas $x 0 trunk]
+    lassign $core::reach(outp) low high
+    set y [core::otas $x [expr {($low + $high) / 2}] trunk]
 
     # Capacitors in a row over the OTAs. Each plate rises in metal4 to its own track over the
     # row, the tracks climbing from left to right so that no rise crosses a track, and the
@@ -589,13 +547,15 @@ proc draw_biquad_core {{outdir .}} {
 
 # OTAs in a column. Every pin leaves the cell on its left edge in its own metal, climbs to metal4
 # outside and runs left to its trunk; the rails are reached from their left ends.
-proc core::otas {x0 y trunkname} {
+proc core::otas {x0 centre trunkname} {
     variable outdir
     upvar 1 $trunkname trunk
+
+    # XO3 and XO1 stand next to each other, so the Vout trunks span two OTAs rather than three.
     set instances {
-        XO1 {v1p v1n outp outn vn1 cm1 vnref ibias1 vtune_n vtune_p vdd vss vss}
         XO2 {v1p v1n o2p o2n vn2 cm2 vnref ibias2 vtune_n vtune_p vdd vss ten}
         XO3 {outp outn v1n v1p vn3 cm3 vnref ibias3 vtune_n vtune_p vdd vss vss}
+        XO1 {v1p v1n outp outn vn1 cm1 vnref ibias1 vtune_n vtune_p vdd vss vss}
     }
     set ports {inp inn outp outn vn cm_in vnref ibias vtune_n vtune_p vdd vss bypass}
     lassign [outline [shapes ota]] left bottom right top
@@ -611,6 +571,21 @@ proc core::otas {x0 y trunkname} {
         }
     }
     close $file
+
+    # column height about the middle of its Vout pins
+    set ys {}
+    set offset 0
+    foreach {name nets} $instances {
+        foreach port $ports net $nets {
+            if {$net in {outp outn}} {
+                lassign [dict get $pins $port] layer a b c d
+                lappend ys [expr {$offset + ($b + $d) / 2 - $bottom}]
+            }
+        }
+        set offset [expr {$offset + $top - $bottom + 2.0}]
+    }
+    set middle [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2}]
+    set y [expr {max(0, $centre - $middle)}]
 
     foreach {name nets} $instances {
         load biquad_core
