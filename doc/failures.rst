@@ -1025,3 +1025,17 @@ Model cutoff from the schematic OTA
   output conductance, and the model prints the cutoff from the blocks' transadmittances beside
   it (fc_blocks_mhz). The error fell to 0.03%, 0.24% and 0.21% at ss, tt and ff, and the model's
   response lies within 0.12 dB of the transistors' up to 60 MHz at tt.
+
+Row orders of the redrawn core
+------------------------------
+
+- **Seen:** in the first redraw for the PMOS C2, the test-mode switches were ordered so that each
+  pair of OTA2's outputs and each pair of V1 nets had its leftmost terminal side by side, and the
+  bridge dummy's PMOS pair stood together at the row's right end. V1 read 272 and 283 fF, and the
+  bridge's drains rose from 62 and 68 fF to 69 and 70 fF (extracted layout, capacitance only).
+- **Cause:** the switches that conduct in filter mode join OTA2's outputs and the bridge's drains
+  to V1, so C1 a side is V1's own wiring plus that of one OTA2 output and one bridge drain. The
+  new orders evened each net alone but left those sums 10.5 fF apart, and moving XDp1 and XDp2 to
+  the row's end lengthened the bands of the drain nets.
+- **Fix:** the switch and bridge rows keep their mirrored orders, which leave the filter-mode
+  sums within 2 fF, and only the clamp row alternates its pairs.

@@ -95,32 +95,35 @@ redraws doc/biquad_core_layout.png from that GDS.
 
 ![biquad_core layout](doc/biquad_core_layout.png)
 
-The devices sit in twelve rows on the left, grouped by function. Every net of a row has one
+The devices sit in fourteen rows on the left, grouped by function. Every net of a row has one
 metal2 band under the row (drains, sources and bodies) or over it (gates), and the bands run right
 into a channel of metal3 trunks, one a net. The rows end flush with the channel and carry their V1
 and Vout devices at that end, so those bands stay short. V1, Vout and OTA2's outputs have an empty
 track on each side of their trunks, and the ground trunk runs between V1p and V1n. The OTAs stand
-in a column right of the channel with every pin on the edge that faces it. The MIM capacitors lie
-in a row over the OTAs, and both plates reach their trunks on metal4.
-Every PMOS has its own n-well tied to its body net, and the gate-capacitance copies XGp and XGn
-each sit in an isolated p-well in their own deep n-well. The ports are labelled on their trunks.
+in a column right of the channel with every pin on the edge that faces it, in the order XO2, XO3,
+XO1 from the bottom, so that only XO3 and XO1 carry Vout. The rows of V1 and Vout devices lie
+together between the bias rows and the recovery rows, and the OTA column is placed level with
+them, so the V1 and Vout trunks run no further than the OTAs' own pins. C2 is two PMOS capacitors
+(XC2p, XC2n) in rows of their own just over the clamps. The recovery filter's MIM, XCf, lies over
+the OTAs and reaches its trunks on metal4. Every PMOS has its own n-well tied to its body net. The
+ports are labelled on their trunks.
 
 | item | figure | run |
 |---|---|---|
-| size | 58,748 um2 | signoff run signoff/biquad_core.toml |
+| size | 52,565 um2 | signoff run signoff/biquad_core.toml on 6b936b6 |
 | DRC, kit deck and Magic full rules | no errors | same |
 | LVS | match | same |
-| wiring capacitance, V1p / V1n | 350 / 352 fF | extracted netlist, capacitance only, summed a net |
-| wiring capacitance, Voutp / Voutn | 214 / 233 fF | same |
+| wiring capacitance, V1p / V1n | 278 / 280 fF | extracted layout of 6b936b6, capacitance only, summed a net |
+| wiring capacitance, Voutp / Voutn | 176 / 182 fF | same |
 
-The extracted wiring, the OTAs' own and the MIMs' plate edges included, adds about 350 fF to
-each V1 node and 220 fF to each Vout node. Both common-mode loops in test mode need capacitance to
-ground on their own node, while the top of the trim range at ff_high_lv moves mostly with C2,
-which also sets Q. C1's MIM is therefore 14.6 um and C2's 18.5 um (failures document, trim range
-after extraction). In the CI run of 729cd15 ff_high_lv trims at code 210, the middle code gives
-52.38 MHz at tt, and the V1 and Vout loops in test mode keep 53.9 and 57.3 deg at ss. Magic writes one device a finger, so the configurations simulate its netlist with
-the fingers joined again (layout/merge_fingers.py), which made the transients about eight times
-faster.
+C1 holds no MIM and C2 is a PMOS, so every fF above is part of C1 or C2. The figures include the
+OTAs' own wiring, about 160 fF on each V1 node and 113 fF on each Vout node, which the core's
+placement cannot change. OTA2's outputs (96 and 101 fF) and the bridge dummy's drains (62 and
+68 fF) sit behind switches that conduct in filter mode, so they add to C1 as well. In the same run
+the core trims to 49.85, 50.05 and 49.94 MHz at codes 30, 96 and 151 at ss, tt and ff, and the
+middle code gives 55.17 MHz at tt. `make layout` takes about 9 s. Magic writes one device a
+finger, so the configurations simulate its netlist with the fingers joined again
+(layout/merge_fingers.py), which made the transients about eight times faster.
 
 ## Use
 
@@ -158,7 +161,7 @@ it, in build/logic, build/reset and build/flow:
 | file | contents |
 |---|---|
 | cells/ota.spice | LVT current-reuse pair, split tails, split N and P triode degeneration, common-mode amplifier |
-| cells/biquad_core.spice | three OTAs, four MIM capacitors, test-mode switches, OTA2's test-mode bias, poly shunt, bridge dummy, gate-capacitance copy, cross clamps and a sense-node recovery detector |
+| cells/biquad_core.spice | three OTAs, a PMOS capacitor a side for C2, test-mode switches, OTA2's test-mode bias, poly shunt, bridge dummy, cross clamps and a sense-node recovery detector |
 | cells/bias_dac.spice | reference mirrors with a start-up, 8-bit tune DAC, replica for vtune_n, vtune_p and vnref (typed out by cells/bias_dac.py) |
 | cells/comparator.spice | NMOS pair with mirror load and output gates, off and clamped in filter mode |
 | cells/level_loop.spice | test-mode level loop: rectifier and replica at V1, integrating error amplifier, OTA2 bias current steered by it, off in filter mode |
