@@ -1025,3 +1025,33 @@ Model cutoff from the schematic OTA
   output conductance, and the model prints the cutoff from the blocks' transadmittances beside
   it (fc_blocks_mhz). The error fell to 0.03%, 0.24% and 0.21% at ss, tt and ff, and the model's
   response lies within 0.12 dB of the transistors' up to 60 MHz at tt.
+
+IM3 from unbalanced degeneration halves
+---------------------------------------
+
+- **Seen:** IM3 read -35.6 dBc at ss (code 35), -39.8 at tt and -43.1 at ff (im3 bench, signoff
+  sim on a1c4567, provisional extracted core).
+- **Cause:** with triode halves of 3.2 um (N) and 5.6 um (P) the N half carried 74% of the Gm at
+  ss, code 35 (2.71 against 8.28 kohm a half, schematic op). Its input device, near weak
+  inversion, then swung by about 0.8 of its 55 uA tail at the two-tone peak and set the
+  distortion. Raising the triodes' overdrive alone moved a lone OTA's two-tone IM3 by only 0.4 dB
+  at ss, because the triodes were not the limit.
+- **Fix:** N halves at 2 um and P halves at 12 um, which share the Gm about equally at the
+  trimmed codes. IM3 reads -42.0, -43.4 and -51.6 dBc at ss, tt and ff (im3 bench, same core
+  with the triodes changed).
+
+Cold-end triode overdrive runs out of tune range at ff
+------------------------------------------------------
+
+- **Seen:** with the halves balanced, 1.26 times the overdrive (triodes at 1.587 and 9.524 um,
+  the DAC's N and P tune stacks at 1.796 and 5.48 um and its dump diodes at 3.78 and 17.64 um)
+  took IM3 at ss to -44.5 dBc, at tt to -44.1 and at ff to -50.4, but the trim at ff, 85 C,
+  1.62 V stopped at code 255 with 45.8 MHz, and the trimmed code at ff rose from 161 to 180. At
+  1.12 times (triodes 1.786 and 10.71 um, stacks 2.27 and 6.94 um, dumps 4.78 and 22.3 um) IM3 at
+  ss read -43.2 dBc and that crossing trimmed to 49.99 MHz only at code 255.
+- **Cause:** the tune voltages already sit at the DAC's limits at the high codes at ff. At code
+  175 at ff, 1.98 V vtune_p is 57 mV, below the P DAC's sinks' Vdsat, and at 1.26 times it
+  falls to 38 mV. At ff, 85 C, 1.62 V the N DAC's source keeps 63 mV of Vds against 107 mV
+  (schematic op). Gm then stops rising with the code.
+- **Fix:** not applied. The overdrive stays as it was, and the balanced halves alone meet the
+  IM3 row with the crossing trimmed at code 155.
