@@ -1025,3 +1025,36 @@ Model cutoff from the schematic OTA
   output conductance, and the model prints the cutoff from the blocks' transadmittances beside
   it (fc_blocks_mhz). The error fell to 0.03%, 0.24% and 0.21% at ss, tt and ff, and the model's
   response lies within 0.12 dB of the transistors' up to 60 MHz at tt.
+
+Common-mode loops after C1 lost its MIMs
+----------------------------------------
+
+- **Seen:** with C1 at its floor the cmloop bench reads 49.5, 64.9, 29.2, 40.6, 24.1 and 28.4 deg
+  for pm_v1, pm_out, pm_v1_test, pm_out_test, pm_v1_settled and pm_out_settled at ss, and 44.0 and
+  42.3 deg for the two test-mode V1 loops at tt (cmloop bench, extracted core, a1c4567). The caps
+  deck puts 802 and 889 fF of common-mode capacitance on V1 in filter and test mode at ss, code 64,
+  and the V1 loop crosses at 24.4 MHz, so g_cm/C_cm is about 154 Mrad/s.
+- **Attempt 1 (not kept):** less steering gain from the common-mode amplifier. The pair XMa1, XMa2
+  went from W 10, L 0.5 to W 2, L 2, which moves it into strong inversion and cuts its gm/I by
+  about three, and the mirror XMx went to 2:1 into XMpc at W 20, so pctl's pole doubles while the
+  steered current at balance stays at 15 uA. g_cm/C_cm fell to 61 Mrad/s on the V1 loop at ss.
+  The margins read 88.6, 74.0, 53.4, 71.1, 43.6 and 63.2 deg at ss, and 74 deg or more on every
+  loop at tt and ff. Powerup (0.82, 0.94 and 0.75 us) and the offset rows (5.59 and 2.51 mV sigma
+  at ss, 30 samples) hold. The latch bench at ss, however, left 9 of 20 samples split by up to
+  751 mV in test mode, against at most 79 mV on a1c4567 with the same draw (latch, 20 samples).
+- **Side runs (not kept):** W 2, L 1 on the pair gave 73.6, 75.6, 40.6, 68.0, 32.4 and 45.4 deg at
+  ss, and W 1.5, L 2 with the 2:1 mirror 47.8 deg on the settled V1 loop with its loop gain down to
+  7.7 dB. At W 1, L 2 the level loop no longer settled in the bench's 2 us run. A 3:1 mirror into
+  XMpc at W 30 gained only 1 deg over 2:1.
+- **Cause:** V1 and Vout are coupled on the common mode through OTA1 and OTA3. Each is an inverting
+  stage from its input common mode to its output common mode (tail output conductance, and at
+  high frequency the charge into its source nodes), so the pair forms a positive ring. With Vout
+  held by 1 nF the V1 loop in test mode crosses near 8 MHz with about 90 deg of margin (scratch AC
+  run, ss); with Vout free its phase falls by about 40 deg between 6 and 15 MHz. C1's common mode
+  fell against the source-node capacitance that drives the ring, so cutting g_cm lowers the
+  crossover only a little, and it takes with it the low-frequency gain that breaks the latched
+  state under mismatch. At ss in the settled state OTA2 runs near its start current, the ring
+  outweighs the V1 loop at DC (T reads -180 deg there), and no gain scaling reached 50 deg.
+- **Status:** the core stays as on a1c4567. A fix must keep the loops' gain at DC while lowering
+  it near the ring, or weaken the ring itself (less capacitance on the OTAs' source nodes, or
+  common-mode damping at V1 in test mode).
