@@ -104,6 +104,37 @@ XMu2n vdd v1n outn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=1.1
 * with vn1 and vn3 0.3 V or more apart. The detector ties V1 to Vout while they stay parted.
 XRec v1p v1n outp outn vn1 vn3 ibias1 vdd vss recovery
 
+* COMMON-MODE DAMPING
+* OTA1 and OTA3 each invert the common mode, so V1 and Vout close a positive ring through their
+* source nodes, which took the loops below 30 deg at ss once C1 lost its MIM. At each node a diode
+* pair and a cross-coupled pair share one source node, so their currents cancel differentially and
+* add in common mode. The PMOS capacitor holds that node above a few MHz and the tail sets it at
+* DC, so the damping acts near the loops' crossover and leaves their gain at DC. The PMOS sources
+* return the tails' current, so V1 and Vout carry no DC load.
+XQdap v1p v1p cdx vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XQdan v1n v1n cdx vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XQcap v1p v1n cdx vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XQcan v1n v1p cdx vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XQta cdx ibias1 vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=5 ad=6.96 as=6.96 pd=50.9 ps=50.9
+XQka vdd cdx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=2 nf=20 ad=29 as=29 pd=211.6 ps=211.6
+XQsap v1p cpq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQsan v1n cpq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Long devices at a third of the current at Vout, where the swing is twice V1's. The short ones of
+* V1 cost 8 dB of IM3 there, through their drains' Vds in the cross-coupled pair.
+XQdbp outp outp cdy vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQdbn outn outn cdy vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQcbp outp outn cdy vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQcbn outn outp cdy vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQtb cdy ibias1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XQkb vdd cdy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=2 nf=20 ad=29 as=29 pd=211.6 ps=211.6
+XQsbp outp cpq vdd vdd sky130_fd_pr__pfet_01v8 w=1.33 l=2 ad=0.386 as=0.386 pd=3.24 ps=3.24
+XQsbn outn cpq vdd vdd sky130_fd_pr__pfet_01v8 w=1.33 l=2 ad=0.386 as=0.386 pd=3.24 ps=3.24
+
+* 6 uA from OTA1's bias diode
+XQb cpq ibias1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+XQp cpq cpq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * CAPACITORS
 * C1 is what the OTAs, switches and wiring put on V1 (about 1.48 pF a side), with no MIM. C2 is a
 * PMOS in inversion to vdd, so neither node holds a MIM and the cap corners leave Q alone. W 115
