@@ -64,6 +64,25 @@ set core::devices {
     XMu2p nfet_01v8_lvt 4    0.5  2  1  {vdd v1p outp vss}
     XMu2n nfet_01v8_lvt 4    0.5  2  1  {vdd v1n outn vss}
 
+    XQdap nfet_01v8_lvt 5    0.5  1  1  {v1p v1p cdx vss}
+    XQdan nfet_01v8_lvt 5    0.5  1  1  {v1n v1n cdx vss}
+    XQcap nfet_01v8_lvt 5    0.5  1  1  {v1p v1n cdx vss}
+    XQcan nfet_01v8_lvt 5    0.5  1  1  {v1n v1p cdx vss}
+    XQta  nfet_01v8     4.8  1    5  1  {cdx ibias1 vss vss}
+    XQka  pfet_01v8_lvt 5    2    10 2  {vdd cdx vdd vdd}
+    XQsap pfet_01v8     4    2    1  1  {v1p cpq vdd vdd}
+    XQsan pfet_01v8     4    2    1  1  {v1n cpq vdd vdd}
+    XQdbp nfet_01v8_lvt 2    4    1  1  {outp outp cdy vss}
+    XQdbn nfet_01v8_lvt 2    4    1  1  {outn outn cdy vss}
+    XQcbp nfet_01v8_lvt 2    4    1  1  {outp outn cdy vss}
+    XQcbn nfet_01v8_lvt 2    4    1  1  {outn outp cdy vss}
+    XQtb  nfet_01v8     4    1    2  1  {cdy ibias1 vss vss}
+    XQkb  pfet_01v8_lvt 5    2    10 2  {vdd cdy vdd vdd}
+    XQsbp pfet_01v8     1.33 2    1  1  {outp cpq vdd vdd}
+    XQsbn pfet_01v8     1.33 2    1  1  {outn cpq vdd vdd}
+    XQb   nfet_01v8     6    1    2  1  {cpq ibias1 vss vss}
+    XQp   pfet_01v8     4    2    1  1  {cpq cpq vdd vdd}
+
     XSn   nfet_01v8_lvt 4    0.15 1  2  {sh_rp ten sh_rn vss}
     XSp   pfet_01v8_lvt 4    0.35 4  1  {sh_rp tenb sh_rn vdd}
 
@@ -103,21 +122,26 @@ set core::capacitors {
 # Rows from the bottom up; a name takes all copies of a device, name.k one copy. The rows of V1
 # and Vout sit together between the bias rows and the recovery rows, level with the OTAs' V1 and
 # Vout pins, so their trunks run no further than the OTAs need. The clamps alternate their order,
-# so the leftmost terminals on each side, which set the lengths of the bands, are even.
+# so the leftmost terminals on each side, which set the lengths of the bands, are even. Each
+# damping quad has a row of its own, its four devices in the order p n n p by their drains and
+# their sources on one band with the tail's drain. The damping capacitors XQka and XQkb are split
+# in two and fill the room left of shorter rows.
 set core::rows {
     {XMq.0 XMq.1}
     {XMq.2 XMq.3}
     {XMr1 XMr2 XRr XSr2 XSr3}
     {XStp1 XSfp1 XStp2 XSfp2 XSfn2 XStn2 XSfn1 XStn1}
-    {XSn XSp XRp XRn}
+    {XQka.0 XSn XSp XRp XRn}
     {XDn1}
     {XDn2}
     {XDp2 XSd2t XSd2f XSd2u XSd2g XSd1g XSd1u XSd1f XSd1t XDp1}
+    {XQta XQsap XQsan XQdap XQcan XQdan XQcap}
     {XMc1p XMc1n XMc2n XMc2p XMu1p XMu1n XMu2n XMu2p XMe1 XMe2}
-    {XC2p}
-    {XC2n}
-    {XMr3 XMr4 XSr1 XMo XSq XBi1 XBi3 XBi2 XBi4}
-    {XM1 XM3 XMt XMb2 XMr}
+    {XQtb XQsbp XQsbn XQdbp XQcbn XQdbn XQcbp}
+    {XQkb.0 XC2p}
+    {XQkb.1 XC2n}
+    {XQb XQp XMr3 XMr4 XSr1 XMo XSq XBi1 XBi3 XBi2 XBi4}
+    {XQka.1 XM1 XM3 XMt XMb2 XMr}
     {XRf1 XRf3 XMb1 XMl1 XMl3 XMs1 XMs3}
 }
 
@@ -127,7 +151,7 @@ set core::rows {
 set core::trunks {
     v1p | vss | v1n | vdd | outp | outn | o2p | o2n | d1 d2 sh_rp sh_rn vn1 vn3 rc_f1
     rc_f3 rc_d1 rc_d3 rc_ct rc_pb rc_g rc_x test_en ten tenb ibias1 ibias2 ibias3 qd pg ng rs ishunt
-    cm1 cm2 cm3 vnref vtune_n vtune_p
+    cm1 cm2 cm3 vnref vtune_n vtune_p cdx cdy cpq
 }
 
 # GEOMETRY
