@@ -95,35 +95,49 @@ redraws doc/biquad_core_layout.png from that GDS.
 
 ![biquad_core layout](doc/biquad_core_layout.png)
 
-The devices sit in fourteen rows on the left, grouped by function. Every net of a row has one
+The devices sit in sixteen rows on the left, grouped by function. Every net of a row has one
 metal2 band under the row (drains, sources and bodies) or over it (gates), and the bands run right
 into a channel of metal3 trunks, one a net. The rows end flush with the channel and carry their V1
 and Vout devices at that end, so those bands stay short. V1, Vout and OTA2's outputs have an empty
 track on each side of their trunks, and the ground trunk runs between V1p and V1n. The OTAs stand
 in a column right of the channel with every pin on the edge that faces it, in the order XO2, XO3,
 XO1 from the bottom, so that only XO3 and XO1 carry Vout. The rows of V1 and Vout devices lie
-together between the bias rows and the recovery rows, and the OTA column is placed level with
-them, so the V1 and Vout trunks run no further than the OTAs' own pins. C2 is two PMOS capacitors
-(XC2p, XC2n) in rows of their own just over the clamps. The recovery filter's MIM, XCf, lies over
-the OTAs and reaches its trunks on metal4. Every PMOS has its own n-well tied to its body net. The
-ports are labelled on their trunks.
+together between the bias rows and the recovery rows, and the OTA column is centred on the Vout
+rows, which keeps the Vout trunks short.
+
+The common-mode damping has a row for each node, the V1 quad just under the clamps and the Vout
+quad just over them. The four devices of a quad stand side by side in the order p n n p by their
+drains (XQdap XQcan XQdan XQcap, and the same for Vout), and their sources share one band with
+the drain of their tail (XQta, XQtb), which stands at the left end of the same row. The PMOS
+sources (XQsap, XQsan and XQsbp, XQsbn) sit between the tail and the quad. The damping capacitors
+XQka and XQkb are each drawn as two devices of ten fingers, which fill the room left of shorter
+rows, and XQkb shares the rows of C2. C2 is two PMOS capacitors (XC2p, XC2n) in rows just over the
+Vout quad. The recovery filter's MIM, XCf, lies over the OTAs and reaches its trunks on metal4.
+Every PMOS has its own n-well tied to its body net. The ports are labelled on their trunks.
+
+In the OTA each N triode half is one finger of 2 um and each P half three fingers of 4 um, so
+the P row keeps its height. The P input pair and the common-mode pair stand further out to make
+room, and the OTA cell keeps its size of 92.8 by 67.25 um.
 
 | item | figure | run |
 |---|---|---|
-| size | 52,565 um2 | signoff run signoff/biquad_core.toml on 6b936b6 |
+| size | 61,710 um2 (217 by 285 um) | signoff run signoff/biquad_core.toml on 8d97054 |
 | DRC, kit deck and Magic full rules | no errors | same |
 | LVS | match | same |
-| wiring capacitance, V1p / V1n | 278 / 280 fF | extracted layout of 6b936b6, capacitance only, summed a net |
-| wiring capacitance, Voutp / Voutn | 176 / 182 fF | same |
+| wiring capacitance, V1p / V1n | 294 / 298 fF | extracted layout of 8d97054, capacitance only, summed a net |
+| wiring capacitance, Voutp / Voutn | 197 / 203 fF | same |
+| wiring capacitance, damping nodes cdx / cdy | 94 / 76 fF | same |
 
-C1 holds no MIM and C2 is a PMOS, so every fF above is part of C1 or C2. The figures include the
-OTAs' own wiring, about 160 fF on each V1 node and 113 fF on each Vout node, which the core's
-placement cannot change. OTA2's outputs (96 and 101 fF) and the bridge dummy's drains (62 and
-68 fF) sit behind switches that conduct in filter mode, so they add to C1 as well. In the same run
-the core trims to 49.85, 50.05 and 49.94 MHz at codes 30, 96 and 151 at ss, tt and ff, and the
-middle code gives 55.17 MHz at tt. `make layout` takes about 9 s. Magic writes one device a
-finger, so the configurations simulate its netlist with the fingers joined again
-(layout/merge_fingers.py), which made the transients about eight times faster.
+C1 holds no MIM and C2 is a PMOS, so every fF on V1 and Vout is part of C1 or C2. Against the
+drawing of 6b936b6, V1p and V1n gained 16 and 18 fF of wiring and each Vout node 21 fF, nearly all
+of it outside the OTAs. The figures include the OTAs' own wiring, about 160 fF on each V1 node and
+113 fF on each Vout node, which the core's placement cannot change. OTA2's outputs (102 and 94 fF)
+and the bridge dummy's drains (62 and 68 fF) sit behind switches that conduct in filter mode, so
+they add to C1 as well. In the same run the extracted core trims to 50.08, 49.96 and 49.99 MHz at
+codes 48, 115 and 172 at ss, tt and ff, and the middle code gives 51.78 MHz at tt. `make layout`
+takes about 13 s. Magic writes one device a finger, so the configurations simulate its netlist with
+the fingers joined again (layout/merge_fingers.py), which made the transients about eight times
+faster.
 
 ## Use
 
