@@ -430,22 +430,21 @@ signoff/pending where it has a row.
      - C1 down to its floor and C2 set for Q 0.707 with the measured losses.
      - the datasheet's two-pole fit at each corner; own Q and peaking rows once the capacitance
        budget is redone.
-     - open: Q 0.929, 0.968 and 0.946 with 1.01, 1.18 and 1.03 dB of peaking at ss, tt and ff
-       (measure.twopole, CI run of 729cd15). The response is not called Butterworth, and the
-       datasheet gives the fitted Q and peaking.
+     - fixed: own rows flat_q and flat_peaking at every corner and crossing. Q 0.691, 0.704 and
+       0.687 at ss, tt and ff (trim bench, extracted core of 29b5935), see the capacitance budget.
    * - K2
      - The gate-capacitance copy adds 461 fF a side to C1 in filter mode, so the MIM is only 18%
        of C1.
      - high
      - Match the modes by keeping test-mode C1 down, not by raising filter-mode C1.
      - caps bench in both modes at every corner.
-     - open.
+     - fixed: the copy is gone, and C1 holds no MIM.
    * - K3
      - IM3 misses by 6.7 dB at ss. The NMOS triode halves carry about two thirds of the Gm.
      - high
      - Linearity budget per half: balanced halves, cold-end overdrive, then current.
      - im3 at every corner and at the crossings' highest trimmed code.
-     - open: im3 and crossing_im3_ff_high pending.
+     - fixed: balanced halves, -42.0 dBc at ss; an im3 row in signoff/crossings.toml.
    * - K4
      - The level loop's dead zone is about as wide as its own offset, so mismatch samples stop
        oscillating in test mode.
@@ -479,32 +478,144 @@ signoff/pending where it has a row.
      - high
      - C1 budgeted part by part, near 1.6 pF.
      - the budget table; caps bench.
-     - open.
+     - fixed: C1 is 1.41 to 1.46 pF with no MIM.
    * - E2
      - At Q 0.707 the count follows Q one for one, so the MIM corners move the count by up to
        2.8%.
      - high
      - Q's spread within 1% of typical, the same MIM share in C1 and C2.
      - Q spread over corners; count_error.
-     - open.
+     - partly: no MIM in either node, Q spreads by 2.4%, count error 1.3% at most.
    * - E3
      - Without the copy OTA2's gates still move C1 by 10 to 20% between modes.
      - high
      - A match that tracks OTA2's degeneration.
      - caps bench in both modes at the trimmed codes.
-     - open.
+     - not built: the step spreads by 39 fF and the count holds (capacitance budget).
    * - E4
      - Less C1 takes the V1 common-mode loop in test mode to about 45 deg at ss.
      - high
      - Steering gain scaled with the capacitance.
      - pm_v1, pm_v1_test and pm_v1_settled at ss.
-     - open.
+     - fixed by common-mode damping quads instead; 68 deg or more at ss.
    * - E5
      - The listed levers leave IM3 0.3 to 4.6 dB short at ss.
      - high
      - IM3 budgeted per lever with C recomputed at each current.
      - im3 at every corner; OTA block runs at ss per lever.
-     - open.
+     - fixed: the budget's lever table.
+
+Capacitance budget
+------------------
+
+The drawn core's response was made flat by taking C1 down to what its devices and wiring put on
+V1, with no MIM, and by making C2 a PMOS capacitor, so that neither node holds a MIM and the cap
+corners leave Q alone. Figures are a side at 50 MHz and the trimmed code, from ``signoff sim`` on
+the extracted core of 29b5935 (caps, trim, model, cmloop, im3, testmode, noise and power benches)
+unless a line names another run. The device share is the schematic core's (caps bench at tt,
+--schematic, code 64), and wiring is the extracted total less that share.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - ss
+     - tt
+     - ff
+   * - C1, filter mode (fF)
+     - 1413
+     - 1430
+     - 1455
+   * - of which devices (OTAs, switches, bridge dummy, clamps, quads about 15 fF), wiring, MIM
+     -
+     - 915, 515, 0
+     -
+   * - C1 step to test mode (fF)
+     - +497 (+35.2%)
+     - +458 (+32.0%)
+     - +470 (+32.3%)
+   * - C2, filter mode (fF)
+     - 1365
+     - 1587
+     - 1647
+   * - of which PMOS capacitor, OTAs and the 200 fF load, wiring, MIM
+     -
+     - 1396, 190, 0
+     -
+   * - C2 step to test mode
+     - +1.0%
+     - +0.77%
+     - +0.84%
+   * - Gm at the trimmed code (uS, model bench) and code
+     - 421, 48
+     - 446, 115
+     - 458, 172
+   * - Q and peaking (trim bench, two-pole fit)
+     - 0.691, 0.01 dB
+     - 0.704, 0.01 dB
+     - 0.687, 0 dB
+   * - count error (testmode bench, factor 1.2038 taken at tt)
+     - 0.95%
+     - (factor)
+     - 1.27%
+   * - common-mode C at V1 and Vout, filter / test (fF)
+     - 975 / 1063, 1056
+     - 992 / 1104, 1289
+     - 1055 / 1156, 1382
+   * - pm_v1, pm_out, pm_v1_test, pm_out_test, settled V1 and Vout (deg)
+     - 84.3, 84.4, 72.1, 76.7, 76.8, 68.5
+     -
+     -
+   * - IM3 (dBc)
+     - -42.0
+     -
+     -
+   * - noise at 10 MHz (pA/rtHz), power (mW)
+     -
+     - 1.22 mW (provisional netlist)
+     - 8.67 (provisional netlist)
+
+Q's spread over the corners and crossings is 2.4% (0.687 to 0.704, with 0.690 and 0.691 at ss_low
+and ff_high_lv on the provisional netlist), against the plan's 1%. The count's sensitivity
+d ln fc / d ln Q is 1.02 at Q 0.70, so that spread is worth about 2.4% of count, and the count
+error holds at 1.3% at most because the C1 step moves the other way at ss. The step's spread is
+39 fF over ss, tt and ff, 2.7% of C1. The mode match by a dummy of OTA2's inputs with swapped bias
+was therefore not built: it would add about 460 fF to C1 in filter mode, since OTA2's degeneration
+is still bypassed in test mode.
+
+The common-mode loops lost their margin with C1's MIM (24 to 49 deg at ss). Scaling the
+amplifiers' steering gain down did not work, because OTA1 and OTA3 close a positive ring on the
+common mode through their source nodes, and the gain it takes away breaks the latched state under
+mismatch. A quad of a diode pair and a cross-coupled pair at each of V1 and Vout damps only the
+common mode, and restored every margin (failures document, common-mode loops after C1 lost its
+MIMs).
+
+IM3 at ss, by lever (one OTA at ss through the model bench's blocks, and the whole circuit):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - Lone OTA, equal Gm
+     - Whole circuit, IM3 at ss
+   * - C1 at its floor and a flat response (Gm from 462 to about 420 uS)
+     - not run
+     - -33.3 to -35.6 dBc (provisional netlist of a1c4567)
+   * - balanced N and P triode halves (N 3.2 to 2 um, P 5.6 to 12 um)
+     - -13 dB
+     - -35.6 to -42.0 dBc, kept (provisional netlist; -42.0 again on 29b5935)
+   * - cold-end overdrive 1.26 times, on balanced halves
+     - about +1 dB
+     - -44.5 dBc, not kept: ff_high_lv no longer trims
+   * - cold-end overdrive 1.12 times, on balanced halves
+     - not run
+     - -43.2 dBc, not kept: ff_high_lv trims at code 255 with no margin
+   * - the damping quads (Vout quad at W 2, L 4)
+     - not run
+     - -42.0 dBc, no change
+   * - current
+     - not run
+     - not run
 
 Headroom windows
 ----------------

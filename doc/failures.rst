@@ -1108,6 +1108,17 @@ Common-mode loops after C1 lost its MIMs
   crossover only a little, and it takes with it the low-frequency gain that breaks the latched
   state under mismatch. At ss in the settled state OTA2 runs near its start current, the ring
   outweighs the V1 loop at DC (T reads -180 deg there), and no gain scaling reached 50 deg.
-- **Status:** the core stays as on a1c4567. A fix must keep the loops' gain at DC while lowering
-  it near the ring, or weaken the ring itself (less capacitance on the OTAs' source nodes, or
-  common-mode damping at V1 in test mode).
+- **Attempt 2 (not kept):** C1's 14.6 um MIM put back on V1 gave 61.1, 60.9, 45.7, 45.8, 46.3 and
+  39.4 deg at ss, still short, at the cost of 426 fF on C1.
+- **Fix:** a quad at each node, a diode pair and a cross-coupled pair on one source node held by a
+  PMOS capacitor, damps the common mode only and keeps the loops' gain at DC. An ideal common-mode
+  conductance of 60 uS a side at V1 first showed that damping works (scratch run, ss). With W 5,
+  L 0.5 at V1 alone the margins at ss read 82.6, 59.2, 62.9, 42.3, 61.5 and 34.5 deg, and with
+  both quads 85.2 to 88.7 deg, but the Vout quad of the same size took IM3 at ss from -35.6 to
+  -27.0 dBc. Its cross-coupled drains see the output swing through Vds, and the weak-inversion
+  current grows as cosh of it, which makes odd order. At W 2, L 4 and a third of the current it
+  costs nothing measurable. Without PMOS sources the tails' DC load split V1 from Vout by 39 mV
+  (startup bench, ss), and a Vout quad too long for its current (W 1, L 6) starved its own tail,
+  with the same result. On the drawn core (29b5935) the six margins read 84.3, 84.4, 72.1, 76.7,
+  76.8 and 68.5 deg at ss and IM3 reads -42.0 dBc at ss. The latch bench passed 20 samples at ss
+  at 81.6 mV at most, on the last drawn core's extraction with the same devices added.
