@@ -410,8 +410,8 @@ The drawn core and its budgets were reviewed by reading the CI run of a clean cl
 and the records, with held-out runs in a scratch copy on the extracted core (a two-pole fit of the
 trim bench's AC response at every trimmed code, the caps bench at the trimmed codes and without
 the gate-capacitance copy, the test mode on a fresh mismatch draw at ss). A second pass recomputed
-the revised budgets by hand. None of these findings is fixed yet, and each stands open here and in
-signoff/pending where it has a row.
+the revised budgets by hand. K1 to K3 and E1 to E5 were taken up by the capacitance budget below.
+The others stand open here and in signoff/pending where they have a row.
 
 .. list-table::
    :header-rows: 1
