@@ -136,9 +136,9 @@ XQb cpq ibias1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=3.48 as=3.48 pd=
 XQp cpq cpq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * CAPACITORS
-* C1 is what the OTAs, switches, quads and wiring put on V1, 1.43 pF a side at tt with no MIM.
+* C1 is what the OTAs, switches, quads and wiring put on V1, 1.46 pF a side at tt with no MIM.
 * C2 is a PMOS in inversion to vdd, so neither node holds a MIM and the cap corners leave Q alone.
-* W 115 gives Q 0.70 at the trimmed code at tt (two-pole fit, extracted core).
+* W 115 gives Q 0.73 at the trimmed code at tt (two-pole fit, extracted core).
 XC2p vdd outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=115 l=1 nf=23 ad=33.4 as=33.4 pd=240 ps=240
 XC2n vdd outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=115 l=1 nf=23 ad=33.4 as=33.4 pd=240 ps=240
 .ends biquad_core

@@ -11,16 +11,17 @@ XMp1 outn inp sp1 sp1 sky130_fd_pr__pfet_01v8_lvt w=70 l=0.35 nf=14 ad=20.3 as=2
 XMp2 outp inn sp2 sp2 sky130_fd_pr__pfet_01v8_lvt w=70 l=0.35 nf=14 ad=20.3 as=20.3 pd=146 ps=146
 
 * TRIODE DEGENERATION
-* Sized so that the N and P halves carry about equal Gm at the trimmed code: at ss, code 39 the N
-* halves read 4.45 kohm and the P halves 3.68 kohm (schematic op). With N 3.2 um and P 5.6 um the N
-* half carried three quarters of the Gm, its input device swung by 0.8 of its tail current at the
-* two-tone peak, and IM3 read -35.6 dBc at ss (im3 bench, provisional extracted core).
-* Bodies sit on the mid-nodes, which carry no differential signal, so the halves stay symmetric
-* and vn, vp read the common mode.
-XRn1 sn1 vtune_n vn vn sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XRn2 sn2 vtune_n vn vn sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XRp1 sp1 vtune_p vp vp sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
-XRp2 sp2 vtune_p vp vp sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+* The N halves carry about three quarters of the Gm. The common-mode loops leave V1 and Vout some
+* 15 mV off with mismatch, which moves the N overdrive one way and the P overdrive the other, and
+* the cutoff at a fixed code holds still only while the P share is about the ratio of the P to the N
+* overdrive. P at 4.5 um keeps that spread within 1.5% at ss. Balanced halves (N 2, P 12 um) gave
+* -42.0 dBc of IM3 at ss but a 2.55% spread, and narrower ones ran out of trim range at ff, 85 C,
+* 1.62 V. Bodies sit on the mid-nodes, which carry no differential signal, so the halves stay
+* symmetric and vn, vp read the common mode.
+XRn1 sn1 vtune_n vn vn sky130_fd_pr__nfet_01v8_lvt w=3.2 l=1 ad=0.93 as=0.93 pd=7 ps=7
+XRn2 sn2 vtune_n vn vn sky130_fd_pr__nfet_01v8_lvt w=3.2 l=1 ad=0.93 as=0.93 pd=7 ps=7
+XRp1 sp1 vtune_p vp vp sky130_fd_pr__pfet_01v8_lvt w=4.5 l=1 ad=1.3 as=1.3 pd=9.6 ps=9.6
+XRp2 sp2 vtune_p vp vp sky130_fd_pr__pfet_01v8_lvt w=4.5 l=1 ad=1.3 as=1.3 pd=9.6 ps=9.6
 
 * NMOS TAILS
 * 60 uA each from 10 uA at ibias, ratio 6 in 5 um fingers. W/L 120 keeps Vdsat near 60 mV at ss.

@@ -430,8 +430,8 @@ The others stand open here and in signoff/pending where they have a row.
      - C1 down to its floor and C2 set for Q 0.707 with the measured losses.
      - the datasheet's two-pole fit at each corner; own Q and peaking rows once the capacitance
        budget is redone.
-     - fixed: own rows flat_q and flat_peaking at every corner and crossing. Q 0.691, 0.704 and
-       0.687 at ss, tt and ff (trim bench, extracted core of 29b5935), see the capacitance budget.
+     - fixed: own rows flat_q and flat_peaking at every corner and crossing. Q 0.715, 0.734 and
+       0.736 at ss, tt and ff (trim bench, extracted core), see the capacitance budget.
    * - K2
      - The gate-capacitance copy adds 461 fF a side to C1 in filter mode, so the MIM is only 18%
        of C1.
@@ -444,7 +444,8 @@ The others stand open here and in signoff/pending where they have a row.
      - high
      - Linearity budget per half: balanced halves, cold-end overdrive, then current.
      - im3 at every corner and at the crossings' highest trimmed code.
-     - fixed: balanced halves, -42.0 dBc at ss; an im3 row in signoff/crossings.toml.
+     - open: balanced halves reached -42.0 dBc at ss but broke cutoff_match. im3 pending at
+       -34.7 dBc, with an im3 row in signoff/crossings.toml, also pending.
    * - K4
      - The level loop's dead zone is about as wide as its own offset, so mismatch samples stop
        oscillating in test mode.
@@ -485,13 +486,13 @@ The others stand open here and in signoff/pending where they have a row.
      - high
      - Q's spread within 1% of typical, the same MIM share in C1 and C2.
      - Q spread over corners; count_error.
-     - partly: no MIM in either node, Q spreads by 2.4%, count error 1.3% at most.
+     - partly: no MIM in either node, Q spreads by 3.5%, count error 2.35% at most.
    * - E3
      - Without the copy OTA2's gates still move C1 by 10 to 20% between modes.
      - high
      - A match that tracks OTA2's degeneration.
      - caps bench in both modes at the trimmed codes.
-     - not built: the step spreads by 39 fF and the count holds (capacitance budget).
+     - not built: the step spreads by 40 fF and the count holds (capacitance budget).
    * - E4
      - Less C1 takes the V1 common-mode loop in test mode to about 45 deg at ss.
      - high
@@ -503,7 +504,7 @@ The others stand open here and in signoff/pending where they have a row.
      - high
      - IM3 budgeted per lever with C recomputed at each current.
      - im3 at every corner; OTA block runs at ss per lever.
-     - fixed: the budget's lever table.
+     - budgeted: the lever table. IM3 stays pending.
 
 Capacitance budget
 ------------------
@@ -511,9 +512,10 @@ Capacitance budget
 The drawn core's response was made flat by taking C1 down to what its devices and wiring put on
 V1, with no MIM, and by making C2 a PMOS capacitor, so that neither node holds a MIM and the cap
 corners leave Q alone. Figures are a side at 50 MHz and the trimmed code, from ``signoff sim`` on
-the extracted core of 29b5935 (caps, trim, model, cmloop, im3, testmode, noise and power benches)
-unless a line names another run. The device share is the schematic core's (caps bench at tt,
---schematic, code 64), and wiring is the extracted total less that share.
+the extracted core with the triode halves at N 3.2 and P 4.5 um (caps, trim, model, cmloop, im3,
+testmode, noise and power benches) unless a line names another run. The device share is the
+schematic core's (caps bench at tt, --schematic, code 80), and wiring is the extracted total less
+that share.
 
 .. list-table::
    :header-rows: 1
@@ -523,65 +525,64 @@ unless a line names another run. The device share is the schematic core's (caps 
      - tt
      - ff
    * - C1, filter mode (fF)
-     - 1413
-     - 1430
-     - 1455
+     - 1445
+     - 1463
+     - 1496
    * - of which devices (OTAs, switches, bridge dummy, clamps, quads about 15 fF), wiring, MIM
      -
-     - 915, 515, 0
+     - 942, 521, 0
      -
    * - C1 step to test mode (fF)
-     - +497 (+35.2%)
-     - +458 (+32.0%)
-     - +470 (+32.3%)
+     - +484 (+33.5%)
+     - +444 (+30.3%)
+     - +454 (+30.3%)
    * - C2, filter mode (fF)
-     - 1365
-     - 1587
-     - 1647
+     - 1384
+     - 1607
+     - 1670
    * - of which PMOS capacitor, OTAs and the 200 fF load, wiring, MIM
      -
-     - 1396, 190, 0
+     - 1417, 190, 0
      -
    * - C2 step to test mode
      - +1.0%
-     - +0.77%
-     - +0.84%
+     - +0.76%
+     - +0.83%
    * - Gm at the trimmed code (uS, model bench) and code
-     - 421, 48
-     - 446, 115
-     - 458, 172
+     - 421, 51
+     - 446, 132
+     - 455, 181
    * - Q and peaking (trim bench, two-pole fit)
-     - 0.691, 0.01 dB
-     - 0.704, 0.01 dB
-     - 0.687, 0 dB
-   * - count error (testmode bench, factor 1.2038 taken at tt)
-     - 0.95%
+     - 0.715, 0.05 dB
+     - 0.734, 0.06 dB
+     - 0.736, 0.04 dB
+   * - count error (testmode bench, factor 1.2225 taken at tt)
+     - 0.33%
      - (factor)
-     - 1.27%
+     - 2.35%
    * - common-mode C at V1 and Vout, filter / test (fF)
-     - 975 / 1063, 1056
-     - 992 / 1104, 1289
-     - 1055 / 1156, 1382
+     - 964 / 1053, 1062
+     - 966 / 1080, 1289
+     - 1002 / 1099, 1372
    * - pm_v1, pm_out, pm_v1_test, pm_out_test, settled V1 and Vout (deg)
-     - 84.3, 84.4, 72.1, 76.7, 76.8, 68.5
+     - 85.5, 84.9, 73.1, 78.8, 76.8, 70.9
      -
      -
    * - IM3 (dBc)
-     - -42.0
-     -
-     -
+     - -34.7
+     - -37.6
+     - -38.0
    * - noise at 10 MHz (pA/rtHz), power (mW)
      -
-     - 1.22 mW (provisional netlist)
-     - 8.67 (provisional netlist)
+     - 1.22 mW
+     - 8.22
 
-Q's spread over the corners and crossings is 2.4% (0.687 to 0.704, with 0.690 and 0.691 at ss_low
-and ff_high_lv on the provisional netlist), against the plan's 1%. The count's sensitivity
-d ln fc / d ln Q is 1.02 at Q 0.70, so that spread is worth about 2.4% of count, and the count
-error holds at 1.3% at most because the C1 step moves the other way at ss. The step's spread is
-39 fF over ss, tt and ff, 2.7% of C1. The mode match by a dummy of OTA2's inputs with swapped bias
-was therefore not built: it would add about 460 fF to C1 in filter mode, since OTA2's degeneration
-is still bypassed in test mode.
+Q spreads by 3.5% over the corners and crossings (0.715 at ss to 0.740 at ff_high_lv), against the
+plan's 1%. The count's sensitivity d ln fc / d ln Q is 0.94 at Q 0.73, so that spread is worth
+about 3.3% of count. The count error still holds at 2.35% at most, because the C1 step is larger
+at ss and moves the count the other way. The step spreads by 40 fF over ss, tt and ff, 2.7% of C1.
+The mode match by a dummy of OTA2's inputs with swapped bias was therefore not built. It would add
+about 460 fF to C1 in filter mode, since OTA2's degeneration is still bypassed in test mode.
 
 The common-mode loops lost their margin with C1's MIM (24 to 49 deg at ss). Scaling the
 amplifiers' steering gain down did not work, because OTA1 and OTA3 close a positive ring on the
@@ -590,7 +591,9 @@ mismatch. A quad of a diode pair and a cross-coupled pair at each of V1 and Vout
 common mode, and restored every margin (failures document, common-mode loops after C1 lost its
 MIMs).
 
-IM3 at ss, by lever (one OTA at ss through the model bench's blocks, and the whole circuit):
+IM3 at ss, by lever (one OTA at ss through the model bench's blocks, and the whole circuit). No
+point met IM3 with a flat response, the count within 3% and every met row kept, so im3 stays
+pending with -34.7 dBc at ss.
 
 .. list-table::
    :header-rows: 1
@@ -603,16 +606,22 @@ IM3 at ss, by lever (one OTA at ss through the model bench's blocks, and the who
      - -33.3 to -35.6 dBc (provisional netlist of a1c4567)
    * - balanced N and P triode halves (N 3.2 to 2 um, P 5.6 to 12 um)
      - -13 dB
-     - -35.6 to -42.0 dBc, kept (provisional netlist; -42.0 again on 29b5935)
-   * - cold-end overdrive 1.26 times, on balanced halves
-     - about +1 dB
-     - -44.5 dBc, not kept: ff_high_lv no longer trims
-   * - cold-end overdrive 1.12 times, on balanced halves
+     - -42.0 dBc, not kept: cutoff_match 2.55%
+   * - narrower N, moderate P (N 2, P 5.6 um; N 2.4, P 7 um)
      - not run
-     - -43.2 dBc, not kept: ff_high_lv trims at code 255 with no margin
+     - -41.3 and -40.2 dBc, not kept: ff_high_lv out of trim range
+   * - cold-end overdrive 1.26 and 1.12 times, on balanced halves
+     - about +1 dB (1.26 times)
+     - -44.5 and -43.2 dBc, not kept: ff_high_lv out of trim range
+   * - P overdrive 1.26 and 1.5 times, P at 9.5 and 8 um
+     - not run
+     - -41.8 dBc (1.26 times), not kept: cutoff_match 2.13% and 1.88%, out of trim range
+   * - P halves at 4.5 um instead of 5.6, for cutoff_match
+     - not run
+     - -34.7 dBc, kept
    * - the damping quads (Vout quad at W 2, L 4)
      - not run
-     - -42.0 dBc, no change
+     - no change within 0.5 dB
    * - current
      - not run
      - not run

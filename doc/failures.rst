@@ -1122,3 +1122,30 @@ Common-mode loops after C1 lost its MIMs
   with the same result. On the drawn core (29b5935) the six margins read 84.3, 84.4, 72.1, 76.7,
   76.8 and 68.5 deg at ss and IM3 reads -42.0 dBc at ss. The latch bench passed 20 samples at ss
   at 81.6 mV at most, on the last drawn core's extraction with the same devices added.
+
+Balanced triode halves and the cutoff's spread
+----------------------------------------------
+
+- **Seen:** with the triode halves balanced (N 2 um, P 12 um) IM3 read -42.0 dBc at ss and met
+  at every corner and crossing, but the CI run of 5c1cfbd failed cutoff_match with a spread of
+  2.55% at code 64 at ss (fcmatch, 30 samples, extracted core) against 1.30% before.
+- **Cause:** the common-mode loops leave vn1 some 15 mV below vnref on average and by up to 42 mV
+  on single samples (operating point of four samples at ss), because the tails run at low
+  overdrive and the loops' gain at DC is about 20 dB. V1's common mode follows vn1. The N
+  overdrive rises as vn1 falls, and the P overdrive falls, since the P replica sits on vnref and
+  the P halves on V1's common mode. The two cancel only while the P share of the Gm is about the
+  ratio of the P to the N overdrive, which is small at ss. The P share set the spread: at N 2 um,
+  P at 4.5, 5.6, 8, 10 and 12 um gave 1.36, 1.54, 1.99, 2.30 and 2.55%. Larger triodes (4 times
+  the area at the same W/L), a P replica ten times wider, a P tune stack ten times wider and a
+  four times larger common-mode amplifier pair each moved it by 0.2 points or less.
+- **Attempts on IM3 that kept the count and the flat response:**
+  1. balanced halves, N 2 and P 12 um: -42.0 dBc at ss, cutoff_match 2.55%, not kept;
+  2. narrower N with moderate P: N 2, P 5.6 um gave -41.3 dBc and 1.54%, N 2.4, P 7 um -40.2 dBc
+     and 1.63%, and ff_high_lv reached only 40.8 and 48.3 MHz at code 255;
+  3. more P overdrive (P 9.5 um with the P tune stack at 1.26 times the overdrive, and P 8 um at
+     1.5 times): 2.13% and 1.88%, -41.8 dBc, and ff_high_lv reached 49.2 and 46.8 MHz at code
+     255.
+- **Kept:** N 3.2 um and P 4.5 um, which gives 1.34% at ss and trims ff_high_lv at code 214, with
+  IM3 at -34.7, -37.6 and -38.0 dBc at ss, tt and ff (signoff sim, extracted core). IM3 stays
+  pending. Balanced halves need the P overdrive referred to V1's own common mode, or common-mode
+  loops with less offset.

@@ -285,7 +285,7 @@ proc ota::build {} {
         device XMn2$half sky130_fd_pr__nfet_01v8_lvt d $x $yd 5 0.5 18 \
             [half sn2 outp 8] [concat d [lrepeat 16 inn] d] sn2 top
     }
-    device XRn sky130_fd_pr__nfet_01v8_lvt d $cx $yd 2 1 2 {sn1 vn sn2} {vtune_n vtune_n} vn top
+    device XRn sky130_fd_pr__nfet_01v8_lvt d $cx $yd 3.2 1 2 {sn1 vn sn2} {vtune_n vtune_n} vn top
 
     set dx0 [expr {$cx - 38.51}]
     set dx1 [expr {$cx + 38.51}]
@@ -305,9 +305,8 @@ proc ota::build {} {
 
     # P INPUT PAIR, P TRIODE AND COMMON-MODE PAIR (own n-wells)
     # Same order as the NMOS. A half has seven fingers, so its drain end takes a
-    # dummy tied wholly to the drain. Each triode half is three fingers of 4 um, which keeps the
-    # row's height, and they meet on a vp stripe.
-    foreach {dev source drain gate x} [list XMp1 sp1 outn inp 18.45 XMp2 sp2 outp inn 9.72] {
+    # dummy tied wholly to the drain.
+    foreach {dev source drain gate x} [list XMp1 sp1 outn inp 15.87 XMp2 sp2 outp inn 7.14] {
         set s [list $source $source]
         for {set k 2} {$k <= 8} {incr k} {lappend s [expr {$k % 2 ? $source : $drain}]}
         lappend s $drain
@@ -316,9 +315,8 @@ proc ota::build {} {
         device ${dev}b sky130_fd_pr__pfet_01v8_lvt p [expr {$cx + $x}] $yp 5 0.35 9 \
             [lreverse $s] $g $source bot
     }
-    device XRp sky130_fd_pr__pfet_01v8_lvt p $cx $yp 4 1 6 {sp1 vp sp1 vp sp2 vp sp2} \
-        [lrepeat 6 vtune_p] vp bot
-    device XMa sky130_fd_pr__pfet_01v8_lvt p [expr {$cx - 26.67}] $yp 5 0.5 6 \
+    device XRp sky130_fd_pr__pfet_01v8_lvt p $cx $yp 4.5 1 2 {sp1 vp sp2} {vtune_p vtune_p} vp bot
+    device XMa sky130_fd_pr__pfet_01v8_lvt p [expr {$cx - 24.09}] $yp 5 0.5 6 \
         {ca ca da ca db ca ca} {d cm_in cm_in vnref vnref d} ca bot
 
     # PMOS STEERING, BYPASS AND TAILS (vdd well)
@@ -359,10 +357,9 @@ proc ota::build {} {
         db [expr {$yn2 + 1.1}] sn2 [expr {$yn2 + 1.65}]]
     dict set band n2i [dict get $band n2]
     dict set chan n2i bot [dict get $chan n2 bot]
-    # outn and outp at the two ends, a pitch and more clear of their neighbours. The triode's
-    # three tracks lie within its 2 um fingers, because a stub below them would meet its gate bar.
-    dict set band d [dict create outn [expr {$yd - 2.2}] sn1 [expr {$yd - 0.6}] \
-        vn $yd sn2 [expr {$yd + 0.6}] vdd [expr {$yd + 1.2}] outp [expr {$yd + 2.2}]]
+    # outn and outp at the two ends, a pitch and more clear of their neighbours
+    dict set band d [dict create outn [expr {$yd - 2.2}] sn1 [expr {$yd - 1.2}] \
+        vn [expr {$yd - 0.6}] sn2 $yd vdd [expr {$yd + 1.2}] outp [expr {$yd + 2.2}]]
     set gy [expr {$yd + 5.7}]
     set gate [dict create]
     foreach net {inp vtune_n inn cm_in vtune_p vnref} {

@@ -115,17 +115,16 @@ rows, and XQkb shares the rows of C2. C2 is two PMOS capacitors (XC2p, XC2n) in 
 Vout quad. The recovery filter's MIM, XCf, lies over the OTAs and reaches its trunks on metal4.
 Every PMOS has its own n-well tied to its body net. The ports are labelled on their trunks.
 
-In the OTA each N triode half is one finger of 2 um and each P half three fingers of 4 um, so
-the P row keeps its height. The P input pair and the common-mode pair stand further out to make
-room, and the OTA cell keeps its size of 92.8 by 67.25 um.
+In the OTA each N triode half is one finger of 3.2 um and each P half one finger of 4.5 um, in
+a cell of 92.8 by 67.25 um.
 
 | item | figure | run |
 |---|---|---|
-| size | 61,710 um2 (217 by 285 um) | signoff run signoff/biquad_core.toml on 8d97054 |
+| size | 61,710 um2 (217 by 285 um) | signoff run signoff/biquad_core.toml, CI run of the commit named under Results |
 | DRC, kit deck and Magic full rules | no errors | same |
 | LVS | match | same |
-| wiring capacitance, V1p / V1n | 294 / 298 fF | extracted layout of 8d97054, capacitance only, summed a net |
-| wiring capacitance, Voutp / Voutn | 197 / 203 fF | same |
+| wiring capacitance, V1p / V1n | 295 / 298 fF | extracted layout of the same commit, capacitance only, summed a net |
+| wiring capacitance, Voutp / Voutn | 197 / 204 fF | same |
 | wiring capacitance, damping nodes cdx / cdy | 94 / 76 fF | same |
 
 C1 holds no MIM and C2 is a PMOS, so every fF on V1 and Vout is part of C1 or C2. Against the
@@ -175,7 +174,7 @@ it, in build/logic, build/reset and build/flow:
 | file | contents |
 |---|---|
 | cells/ota.spice | LVT current-reuse pair, split tails, split N and P triode degeneration, common-mode amplifier |
-| cells/biquad_core.spice | three OTAs, a PMOS capacitor a side for C2, test-mode switches, OTA2's test-mode bias, poly shunt, bridge dummy, cross clamps and a sense-node recovery detector |
+| cells/biquad_core.spice | three OTAs, a PMOS capacitor a side for C2, common-mode damping quads at V1 and Vout, test-mode switches, OTA2's test-mode bias, poly shunt, bridge dummy, cross clamps and a sense-node recovery detector |
 | cells/bias_dac.spice | reference mirrors with a start-up, 8-bit tune DAC, replica for vtune_n, vtune_p and vnref (typed out by cells/bias_dac.py) |
 | cells/comparator.spice | NMOS pair with mirror load and output gates, off and clamped in filter mode |
 | cells/level_loop.spice | test-mode level loop: rectifier and replica at V1, integrating error amplifier, OTA2 bias current steered by it, off in filter mode |
