@@ -11,7 +11,7 @@ def mos(name, d, g, s, b, dev, w, l, nf=1):
 
 BITS = 8
 TOP = 2 ** BITS - 1
-FIXED = 40       # tune units always on
+FIXED = 60       # tune units always on
 GROUPS = ([(f"{k}", 2 ** k, f"bit{k}", f"bitn{k}") for k in range(BITS)]
           + [(f"h{k}", 2 ** (k + 1), f"hi{k}", f"hin{k}") for k in range(BITS - 1)])
 UNITS = FIXED + sum(u for _, u, _, _ in GROUPS)   # tune plus dump units at every code

@@ -1149,3 +1149,16 @@ Balanced triode halves and the cutoff's spread
   IM3 at -34.7, -37.6 and -38.0 dBc at ss, tt and ff (signoff sim, extracted core). IM3 stays
   pending. Balanced halves need the P overdrive referred to V1's own common mode, or common-mode
   loops with less offset.
+
+Offset at the lowest code after the damping quads
+-------------------------------------------------
+
+- **Seen:** the CI run of 5e4c818 read 6.20 mV of output offset sigma at code 0 at ss (30
+  samples) against 6 mV, where 729cd15 read 4.34 mV.
+- **Cause:** the damping quads' and their PMOS sources' mismatch adds an offset current at V1 and
+  Vout. Without the quads the same draw reads 4.08 mV, and quads of four times the area with
+  longer sources still read 5.45 mV (offset bench, ss, extracted core with the devices edited).
+  The P triode width moved it by 0.3 mV at most (4.5 to 5.6 um).
+- **Fix:** 60 fixed DAC units instead of 40, so code 0 has 1.22 times the Gm and the output offset
+  falls with the transimpedance: 5.15 mV, with cutoff_match at 1.31%. The trim search now lands
+  at codes 30, 119 and 208 at ss, tt and ff_high_lv, and the middle code gives 51.1 MHz at tt.
