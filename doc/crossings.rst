@@ -17,8 +17,13 @@ blocks as follows:
 - startmargin: OTA2's test-mode bias and the shunt against every loss at V1 and Vout, at small
   signal.
 
-The trim and startmargin benches also run in CI at ss_low, ff_high and ff_high_lv (ff, 85 C,
-1.62 V, high passives), as rows of signoff/crossings.toml.
+The figures below were taken before the capacitance budget was redone (C1 without a MIM, C2 a PMOS
+capacitor, the common-mode damping quads, the P triode halves at 4.5 um and 60 fixed DAC units),
+and make crossings has not been run again since.
+
+The trim, caps, im3 and startmargin benches also run in CI at ss_low, ff_high and ff_high_lv (ff,
+85 C, 1.62 V, high passives), as rows of signoff/crossings.toml, and the README gives their
+figures.
 
 Results
 -------
