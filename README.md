@@ -23,68 +23,79 @@ counter reads that oscillation against a 20 MHz clock, so a tester can read the 
 
 ## Results
 
-Every figure below comes from the CI run of a clean clone of 729cd15 (`.ci/run`, 21.5 minutes on 8
-cores, green), with the core simulated as extracted from its layout (capacitance only) and the bias
-DAC, comparator and level loop from their schematics. The sign-off's own tables call these rows
-"on the schematic", because those three blocks are schematics; its core_cutoff row, the same trim
-bench, is marked as judged on the layout. Corners are ss (1.62 V, -40 C, high
+Every figure below comes from the CI run of a clean clone of 3ab46a8 (`.ci/run`, 29.5 minutes on 8
+cores with an empty HOME, green), with the core simulated as extracted from its layout (capacitance only) and the bias DAC,
+comparator and level loop from their schematics. The sign-off's own tables call these rows "on
+the schematic", because those three blocks are schematics. Corners are ss (1.62 V, -40 C, high
 passives), tt (1.8 V, 27 C) and ff (1.98 V, 85 C, low passives); the crossings ss_low, ff_high and
 ff_high_lv are the corners of signoff/crossings.toml. The rows that miss stand in signoff/pending
 with their reasons, and so do the open findings of the design review. The datasheet
-(doc/datasheet.md) gives every row of every configuration with its margin, generated from the same
-run.
+(doc/datasheet.md) gives every row of every configuration at each corner with its margin, generated
+from the same run. Where the table gives one figure, it is the worst over the corners.
 
-The response is not maximally flat. A two-pole fit of the trim bench's response at the trimmed
-code (measure/twopole.py) gives Q 0.929, 0.968 and 0.946 with 1.01, 1.18 and 1.03 dB of passband
-peaking at ss, tt and ff, and Q 0.921 to 0.954 with 1.00 to 1.05 dB at the crossings. The plan's
-Q of 0.707 within 0.05 is not met (flat_response in signoff/pending).
+The response is maximally flat (Butterworth). A two-pole fit of the trim bench's response at the
+trimmed code (measure/twopole.py) gives Q 0.715 to 0.735 at ss, tt and ff and 0.715 to 0.740 at
+the crossings, with at most 0.06 dB of passband peaking, against Q 0.707 within 0.05 and at most
+0.25 dB (own rows flat_q and flat_peaking).
 
-| row | limit | ss | tt | ff | status |
+| row | limit | figure | where | status |
+|---|---|---|---|---|
+| cutoff, trimmed | 47.5 to 52.5 MHz | 49.95 to 50.01 | ss, tt, ff | met |
+| largest trim step | at most 4% | 1.11% | ff | met |
+| cutoff at code 128 | 45 to 55 MHz | 51.10 | tt | met |
+| function (150 MHz against 5 MHz) | at least 15 dB | 18.28 | ss | met |
+| input noise at 10 MHz | at most 10 pA/rtHz | 8.22 | ff | met |
+| IM3, two tones of 150 mV | at most -40 dBc | -34.86 (-38.07 at best) | ss | missed, pending |
+| offset sigma, code 0 / 255 (30 samples) | at most 6 mV | 5.15 / 2.70 | ss | met |
+| power, filter mode | at most 1.8 mW | 1.23 | tt | met |
+| phase margin, V1 loop, filter / test | at least 50 deg | 83.0 / 74.0 | tt / ss | met |
+| phase margin, Vout loop, filter / test | at least 50 deg | 84.9 / 79.2 | ss | met |
+| phase margin in test mode, level loop held, V1 / Vout (own rows) | at least 50 deg | 77.2 / 71.2 | ss | met |
+| powerup | at most 2 us | 0.89 | ss | met |
+| count error | at most 3% | 2.22% | ff | met |
+| oscillation start | at most 1000 ns | 468 | ss | met |
+| model cutoff against the transistors, same code | at most 3% | 0.31% | tt | met (model) |
+| model cutoff at code 128 (own row) | 45 to 55 MHz | 50.90 | tt | met (model) |
+| counter bench failures, outputs unknown after reset | 0, 0 | 0, 0 | RTL | met |
+| counter setup / hold slack, route violations | at least 0 ns, 0 | 1.475 / 0.219 ns, 0 | own slow and fast corners | met |
+| trim yield (500 samples, stretch) | at least 0.97 | 1.0 | ss | met |
+| Q at the trimmed code (own row) | 0.657 to 0.757 | 0.715 to 0.735 | ss, tt, ff | met |
+| passband peaking (own row) | at most 0.25 dB | 0.055 | tt | met |
+| start margin (own row) | at least 1.4 | 1.95 | ff | met |
+| cutoff at the crossings (own row) | 47.5 to 52.5 MHz | 49.96 to 50.00 | crossings | met |
+| Q and peaking at the crossings (own rows) | 0.657 to 0.757, 0.25 dB | 0.715 to 0.740, 0.059 dB | crossings | met |
+| start margin at the crossings (own row) | at least 1.4 | 1.96 | ss_low | met |
+| IM3 at the crossings (own row) | at most -40 dBc | -34.86 | ss_low | missed, pending |
+
+All four planted faults were caught in that run: C2 at half size fails the centre row and the
+model's centre row, OTA1 sensing its own vn fails pm_out, a mis-sized capacitor in the layout
+fails LVS, and a 39-cycle gate fails the counter bench. The latch and cutoff-spread rows of
+signoff/mismatch.toml are in the datasheet.
+
+IM3 misses by 5.1 dB at ss. Balancing the OTA's N and P triode halves reached -42.0 dBc at ss and
+met every corner, but it spread the cutoff at a fixed code by 2.55% on mismatch samples, against
+1.5%, because the common-mode loops' offset moves the two halves' overdrives apart. The triodes
+therefore stay N-heavy, and the attempts are in the design review's capacitance budget and the
+failures document.
+
+C1 and C2 at 50 MHz, a side, at the trimmed codes, from the caps bench (signoff sim on b387129,
+whose circuit is that of 3ab46a8, extracted core):
+
+| corner | code | C1 filter (fF) | C1 change to test mode | C2 filter (fF) | C2 change to test mode |
 |---|---|---|---|---|---|
-| cutoff, trimmed | 47.5 to 52.5 MHz | 50.02 | 49.95 | 50.07 | met |
-| largest trim step | at most 4% | 1.15% | 1.38% | 1.70% | met |
-| cutoff at code 128 | 45 to 55 MHz | | 52.38 | | met |
-| function (150 MHz against 5 MHz) | at least 15 dB | 21.39 | 22.05 | 22.03 | met |
-| input noise at 10 MHz | at most 10 pA/rtHz | 7.04 | 7.77 | 8.27 | met |
-| IM3, two tones of 150 mV | at most -40 dBc | -33.27 | -39.04 | -43.80 | missed at ss and tt, pending |
-| offset sigma, code 0 / 255 (30 samples) | at most 6 mV | 4.34 / 2.62 | | | met |
-| power, filter mode | at most 1.8 mW | | 1.18 | | met |
-| phase margin, V1 loop, filter / test | at least 50 deg | 78.2 / 53.9 | 76.0 / 58.9 | 80.5 / 64.5 | met |
-| phase margin, Vout loop, filter / test | at least 50 deg | 67.4 / 57.3 | 67.1 / 64.5 | 71.6 / 71.7 | met |
-| phase margin in test mode, level loop held at its settled output, V1 / Vout (own rows) | at least 50 deg | 55.4 / 50.2 | 62.2 / 57.4 | 69.8 / 69.1 | met |
-| powerup | at most 2 us | 0.84 | 0.72 | 0.70 | met |
-| count error | at most 3% | 2.68% | 1.08% | 2.62% | met |
-| oscillation start | at most 1000 ns | 535 | 263 | 241 | met |
-| model cutoff against the transistors, same code | at most 3% | 0.03% | 0.24% | 0.21% | met (model) |
-| model cutoff at code 128 (own row) | 45 to 55 MHz | | 52.19 | | met (model) |
-| counter bench failures, outputs unknown after reset | 0, 0 | | 0, 0 | | met (RTL) |
-| counter setup / hold slack, route violations | at least 0 ns, 0 | | 1.475 / 0.219 ns, 0 | | met (routed, own slow and fast corners) |
-| trim yield (500 samples) | at least 0.97 | 1.0 | | | met |
-| start margin (own row) | at least 1.4 | 2.03 | 2.03 | 1.60 | met |
-| cutoff at the crossings (own row) | 47.5 to 52.5 MHz | ss_low 50.04 | ff_high 49.99 | ff_high_lv 50.00 | met |
-| start margin at the crossings (own row) | at least 1.4 | ss_low 1.86 | ff_high 1.92 | ff_high_lv 1.83 | met |
-| latch-free power-up, 250 samples (own row) | split at most 200 mV | 173 mV worst | | | met |
-| cutoff spread at code 64, 30 samples (own row) | at most 1.5% | 1.30% | | | met |
+| ss | 30 | 1442 | +34.4% | 1376 | +1.03% |
+| tt | 119 | 1463 | +30.5% | 1606 | +0.76% |
+| ff | 173 | 1495 | +30.5% | 1670 | +0.83% |
+| ss_low | 30 | 1443 | +35.3% | 1376 | +1.01% |
+| ff_high | 173 | 1496 | +30.1% | 1670 | +0.83% |
+| ff_high_lv | 208 | 1500 | +32.0% | 1632 | +0.84% |
 
-The core's own row, core_cutoff, read 50.02, 49.95 and 50.07 MHz in that run (the trim bench's
-cutoff above). All four planted faults were caught in that run: C2 at half size fails the centre
-row and the model's centre row, OTA1 sensing its own vn fails pm_out, a mis-sized MIM in the layout
-fails LVS, and a 39-cycle gate fails the counter bench. The model takes its loop transadmittances
-and node capacitances from the extracted core's two-port at 50 MHz (caps deck) and its distortion
-and noise from a lone OTA at the trimmed code (doc/model.rst). Its IM3 reads -37.9, -41.9 and
--41.7 dBc at ss, tt and ff, 2 to 5 dB from the im3 bench, so it is no stand-in for that bench.
-
-C1 changes from filter to test mode by +4.13%, +1.66% and +1.43% at the trimmed codes of ss, tt and
-ff (codes 65, 110 and 149; caps deck inside the model bench, same run, extracted core), with C2 at
-+0.86%, +0.87% and +1.04%. The count factor absorbs a constant step, and the count error above
-carries the rest.
-
-At ff, 85 C, 1.62 V, outside the locked corners, the level loop holds V1 at 106 mV and the count
-error is 3.85% (testmode bench, signoff sim, extracted core), both pending. The oscillation start
-at ss reads 535 ns where runs before ceacc09 read 289 ns: the start is now taken inside a whole
-period, past the excursion that entering test mode makes at ss (failures document, measurement
-code). The crossings' figures for the other benches in doc/crossings.rst come from a run of make
-crossings on commit 64c8128, extracted core.
+C1 rises in test mode because OTA2's gates lose the bootstrap of its degeneration. The count
+factor (1.2225, taken at tt on 5e4c818, whose trimmed state differs from 3ab46a8 only in the code)
+absorbs the constant part, and the count error above carries the rest. The pending rows
+testmode_amplitude and crossing_count_error_ff_lv give their figures with the runs that made them.
+The crossings' figures for the other benches in doc/crossings.rst come from a run of make
+crossings on 64c8128, before the capacitance budget was redone.
 
 ## Layout
 
