@@ -1062,7 +1062,8 @@ IM3 from unbalanced degeneration halves
   at ss, because the triodes were not the limit.
 - **Fix:** N halves at 2 um and P halves at 12 um, which share the Gm about equally at the
   trimmed codes. IM3 reads -42.0, -43.4 and -51.6 dBc at ss, tt and ff (im3 bench, same core
-  with the triodes changed).
+  with the triodes changed). This was later withdrawn, because it spread the cutoff on mismatch
+  samples (balanced triode halves and the cutoff's spread, below).
 
 Cold-end triode overdrive runs out of tune range at ff
 ------------------------------------------------------
@@ -1077,8 +1078,9 @@ Cold-end triode overdrive runs out of tune range at ff
   175 at ff, 1.98 V vtune_p is 57 mV, below the P DAC's sinks' Vdsat, and at 1.26 times it
   falls to 38 mV. At ff, 85 C, 1.62 V the N DAC's source keeps 63 mV of Vds against 107 mV
   (schematic op). Gm then stops rising with the code.
-- **Fix:** not applied. The overdrive stays as it was, and the balanced halves alone meet the
-  IM3 row with the crossing trimmed at code 155.
+- **Fix:** not applied. The overdrive stays as it was. The balanced halves alone met the IM3 row
+  with the crossing trimmed at code 155, until they were withdrawn as below.
+
 Common-mode loops after C1 lost its MIMs
 ----------------------------------------
 
