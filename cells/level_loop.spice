@@ -23,46 +23,55 @@ XRm1 rm1 m vss sky130_fd_pr__res_high_po w=0.35 l=90
 XRm2 rm2 m vss sky130_fd_pr__res_high_po w=0.35 l=90
 
 * RECTIFIER AND REPLICA
-* Followers near weak inversion. The pair's source r rises by about n UT ln I0(a / n UT) for a swing
-* of 2a at V1, and the replica at V1's common mode does not. Bodies on the sources (deep n-well).
-* In filter mode the tails are off and r, q float together above V1. The whole loop then adds 7.8 fF
-* a side to C1, its 2 fF of wire included (caps deck, tt, code 64). Tied to ground, r and q would
-* turn the followers on.
-XMr1 vdd v1p r r sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMr2 vdd v1n r r sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMq vdd m q q sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=1.16 pd=10.3 ps=10.3
-XMtr r ibias1 nsw vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMtq q ibias1 nsw vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=10.3 ps=10.3
+* Followers in weak inversion at 0.25 uA each. The pair's source r rises by about n UT ln I0(a / n UT)
+* for a swing of 2a at V1, and the replica at V1's common mode does not. The replica is two followers
+* like the pair's on a tail like its own, so r and q sit level at zero amplitude. Bodies on the
+* sources (deep n-well). In filter mode the tails are off and r, q float together above V1. Tied to
+* ground, r and q would turn the followers on.
+XMr1 vdd v1p r r sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMr2 vdd v1n r r sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMq1 vdd m q q sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMq2 vdd m q q sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* L 4 tails, because their mismatch moves r against q
+XMtr r ibias1 nsw vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMtq q ibias1 nsw vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCr r vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCq q vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XSrq r tenb q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ERROR AMPLIFIER
-* PMOS pair at 7:6, so the output rises once r stands a few mV above q. o integrates onto XCo,
-* and XRz adds the zero that the amplitude's own integration needs.
+* Two stages, so o rests at ground at zero amplitude, 0.15 V or more below vnref at every corner,
+* and the threshold is the first pair's 7:6 ratio alone (7 to 9 mV of r above q). The pair, the
+* mirror and the followers are sized for that threshold to stand about two sigma of the loop's own
+* offset clear of zero. XCo and XRz from o back to o1 make the integrator and the zero that the
+* amplitude's own integration needs.
 * XCp holds the loop's gain low at the common-mode loops' crossover, near 16 MHz, because r and q
-* do not cancel V1's common mode there. At 0.1 pF the V1 loop in test mode kept 47.5 deg at ss.
+* do not cancel V1's common mode there.
 XMe pe pbn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMa1 da r pe pe sky130_fd_pr__pfet_01v8_lvt w=14 l=1 nf=7 ad=2.03 as=2.03 pd=18.1 ps=18.1
-XMa2 o q pe pe sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=6 ad=1.74 as=1.74 pd=15.5 ps=15.5
-XMl1 da da vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMl2 o da vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRz o z vss sky130_fd_pr__res_high_po w=0.35 l=188
-XCo z vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XMa1 da q pe pe sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=12 ad=13.9 as=13.9 pd=103 ps=103
+XMa2 o1 r pe pe sky130_fd_pr__pfet_01v8_lvt w=56 l=2 nf=14 ad=16.2 as=16.2 pd=119 ps=119
+XMl1 da da vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMl2 o1 da vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Second stage at 5 uA from XMol
+XMo o o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=1.16 pd=10.3 ps=10.3
+XMol o pbn vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XRz o1 z vss sky130_fd_pr__res_high_po w=0.35 l=63
+XCo z o sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 XCp o vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XSo o tenb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSz z tenb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* o1 waits at OTA1's bias voltage in filter mode, on the side where the start finds it. Held at
+* vdd it would feed the pair from its drain.
+XSo1 o1 tenb ibias1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * OTA2 TEST-MODE CURRENT
-* 25 uA is taken from OTA2's bias node and up to 140 uA put back, steered by o against vnref.
-* At zero amplitude o rests 40 to 90 mV below vnref, so the start gets 60 to 70% of it. Standard-Vt
-* steering devices keep tp high enough for XMi1, whose drain sits near OTA2's bias voltage. LVT ones
-* left it 90 mV at ff and cut the start's share to 40%.
+* 25 uA is taken from OTA2's bias node and up to 100 uA put back, steered by o against vnref. At
+* zero amplitude o rests at ground and the start gets nearly all of it. Standard-Vt steering
+* devices keep tp high enough for XMi1, whose drain sits near OTA2's bias voltage.
 XMsp nd pbn vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
 XMsd nd nd vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=1.45 pd=12.9 ps=12.9
 XMs ibias2 nd vss vss sky130_fd_pr__nfet_01v8 w=50 l=1 nf=10 ad=14.5 as=14.5 pd=105 ps=105
 XSnd nd tenb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMit tp pbn vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=0.5 nf=28 ad=40.6 as=40.6 pd=292 ps=292
+XMit tp pbn vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=20 ad=29 as=29 pd=208.6 ps=208.6
 XMi1 xi o tp tp sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=23.2 as=23.2 pd=169 ps=169
 XMi2 vss vnref tp tp sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=23.2 as=23.2 pd=169 ps=169
 XSi xi ten ibias2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17 ps=17
@@ -72,6 +81,7 @@ Cw_r r vss 3f
 Cw_q q vss 3f
 Cw_m m vss 3f
 Cw_o o vss 3f
+Cw_o1 o1 vss 3f
 Cw_pbn pbn vss 5f
 Cw_tp tp vss 5f
 Cw_xi xi vss 5f
