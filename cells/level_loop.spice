@@ -76,6 +76,30 @@ XMi1 xi o tp tp sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=23.2 as=23.2 pd=169 
 XMi2 vss vnref tp tp sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=23.2 as=23.2 pd=169 ps=169
 XSi xi ten ibias2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17 ps=17
 
+* FREQUENCY TRACKING
+* Two capacitors across V1 in test mode only, each behind an NMOS channel. The filter's Q follows
+* the OTAs' phase lead at the cutoff, which falls when hot, and the level loop cancels that lead in
+* test mode, so without them the count reads up to 4% low against the cutoff when hot, slow or at
+* the low supply. There the channels' resistance rises and takes the capacitors off C1. In filter
+* mode the channels and ties are off, and only the bottom plates' junctions load V1.
+XCt1p a1 v1p sky130_fd_pr__cap_mim_m3_1 w=18.71 l=18.71
+XCt1n b1 v1n sky130_fd_pr__cap_mim_m3_1 w=18.71 l=18.71
+* Gate at ten, so it rises hot, slow and at the low supply. L 3 holds it at 1.3 to 4 times 1/wC,
+* where the capacitor's share falls nearly as 1/R squared.
+XRt1 a1 ten b1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCt2p a2 v1p sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81
+XCt2n b2 v1n sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81
+* Near weak inversion, so it rises mostly with temperature. Twice its diode, near 1/wC at tt.
+XRt2 a2 g2 b2 vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=2.9 pd=23 ps=23
+* 1 uA, a fifth of XMb2
+XMg2 g2 pbn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDg2 g2 g2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=1.45 pd=12.9 ps=12.9
+* DC ties, long so they stay well above the channels
+XTa1 a1 ten vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTb1 b1 ten vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTa2 a2 ten vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTb2 b2 ten vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * WIRE LOADS
 Cw_r r vss 3f
 Cw_q q vss 3f
@@ -86,4 +110,9 @@ Cw_pbn pbn vss 5f
 Cw_tp tp vss 5f
 Cw_xi xi vss 5f
 Cw_nd nd vss 3f
+Cw_a1 a1 vss 5f
+Cw_b1 b1 vss 5f
+Cw_a2 a2 vss 5f
+Cw_b2 b2 vss 5f
+Cw_g2 g2 vss 2f
 .ends level_loop
