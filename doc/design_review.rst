@@ -339,12 +339,9 @@ the extracted core, ff under mismatch or the counter.
        by about 3.4 uA. A dead zone set by a deliberate offset of four sigma needs larger
        followers, which load C1 differently in the two modes, and is not yet done.
      - the review's decks for seeds 4 and 18 at tt; testmode, startmargin and cmloop benches.
-     - open. The raised floor held the two samples that stopped (87 and 96 mV, the review's
-       decks, schematic core) but split the common modes by 356 mV in test mode on latch sample
-       246 at ss (CI run of 945ad9c), so the sink is back at 25 uA (failures document, Test-mode
-       level loop, attempt 9). On 20 samples at ss (testmode bench, extracted core, default seed)
-       samples 3, 7 and 8 grew to about 200 mV and died to 1 mV, and the rest started within
-       398 to 689 ns. Listed in signoff/pending.
+     - open. The error amplifier is now two stages with a 7:6 pair, so o rests at ground and the
+       threshold stands 2.6 and 1.9 sigma of the loop's own offset clear of zero at tt and ss
+       (the loop alone, 30 samples each). Listed in signoff/pending.
    * - L2
      - The amplitude exceeds a third of OTA1's range. It follows n UT and, because the loop's
        gain is finite, the level that o must reach: 106 mV at ff, 85 C, 1.62 V, and 132 mV in
@@ -352,16 +349,14 @@ the extracted core, ff under mismatch or the counter.
      - fault
      - A threshold from an I R drop instead of n UT and more gain in the error amplifier.
      - testmode bench (v1_amp_mv), printed at every corner.
-     - open: 54, 81 and 89 mV at ss, tt and ff and 106 mV at ff, 85 C, 1.62 V (testmode bench,
-       extracted core). The raised floor of L1 gave 62, 94, 106 and 120 mV. Listed in
-       signoff/pending.
+     - fixed by the two-stage amplifier: V1 holds 63 to 93 mV at ss, ff and the five test-mode
+       crossings (testmode bench, signoff sim on d089fb0).
    * - L3
      - The count error at ff, 1.62 V follows fosc/fc (0.749) and one count of quantisation.
      - risk
      - As L2.
      - testmode bench at ff, 85 C, 1.62 V (signoff sim).
-     - open: 3.85% (count 74, fosc/fc 0.749, testmode bench, signoff sim, extracted core).
-       Listed in signoff/pending.
+     - see L9.
    * - L4
      - osc_start was taken against the settled envelope of the last 20 periods, so a dying
        oscillation (seed 4 settles near 3 mV) passed.
@@ -402,6 +397,18 @@ the extracted core, ff under mismatch or the counter.
      - none needed. The specification has no row for test-mode power.
      - caps bench (C1 in both modes).
      - noted. C1 changes by +0.90, -0.82 and -0.86% between the modes with the loop in place.
+   * - L8
+     - At ff, -40 C o rested above vnref, so OTA2 stayed below its start and the count read 0.
+     - fault
+     - Two-stage error amplifier, o rests at ground.
+     - count_error, osc_start, start_margin at ff_cold, ff_cold_lv, ff_zero.
+     - fixed.
+   * - L9
+     - fosc/fc fell from 0.846 (ff, -40 C) to 0.782 (ss, 85 C, 1.62 V).
+     - fault
+     - Test-mode capacitors on V1 behind channels that rise hot.
+     - count_error at ss, ff and five crossings.
+     - fixed: 0.11 to 1.60%.
 
 Review of the drawn core
 ------------------------

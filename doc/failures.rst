@@ -307,7 +307,7 @@ Test-mode level loop
 --------------------
 
 The loop (cells/level_loop.spice, outside the drawn core) senses V1 and acts on OTA2's bias node
-in test mode only. It contains:
+in test mode only. As first built it contained:
 
 - a rectifier, two LVT followers with their gates on V1p and V1n and one source node r, held by
   0.2 pF, against a replica follower whose gate sits at V1's common mode (two 100 kohm poly arms
@@ -532,18 +532,8 @@ corner each.
   with vn1 - vn3 at 262 mV, past the recovery detector's threshold of about +192 mV. The sink is
   back at 25 uA. A floor that keeps OTA2 above its start under mismatch must leave the common
   modes alone, which needs a dead zone set by a deliberate offset rather than by the pair's ratio.
-- **Status:** start_margin, count_error, osc_start and pm_v1_test are met at ss, tt and ff on the
-  extracted core, and the start margin at the three crossings of signoff/crossings.toml, where it
-  is now a row. The amplitude rises with temperature, because the threshold is n UT ln(7/6) in the
-  error pair, and at the low supply, because the loop's gain is finite. It reaches 106 mV at ff,
-  85 C, 1.62 V, with a count error of 3.85% there, and stays in signoff/pending after attempts 6
-  to 9. fosc/fc still falls from 0.78 at ss to 0.75 at ff, so the level loop did not remove the
-  spread that the earlier entries put on the amplitude. The dead zone at zero amplitude rests on
-  the pair's 7:6 ratio and on the rectifier's offset against the replica (r sits 5 to 6 mV below q
-  at every corner, operating points), and two of the review's 20 samples at tt stopped
-  oscillating. That fault stays open in signoff/pending. The latch bench runs the loop in test
-  mode on 250 mismatch samples at ss, and the testmode bench was run on mismatch samples only by
-  the review and for seeds 4 and 18 at tt.
+- **Later:** the error amplifier's rest at zero amplitude left fast parts dead when cold, and the
+  amplifier became two stages (Test mode dead on fast parts when cold, below).
 
 IM3 at ss
 ---------
@@ -1164,3 +1154,76 @@ Offset at the lowest code after the damping quads
 - **Fix:** 60 fixed DAC units instead of 40, so code 0 has 1.22 times the Gm and the output offset
   falls with the transimpedance: 5.15 mV, with cutoff_match at 1.31%. The trim search now lands
   at codes 30, 119 and 208 at ss, tt and ff_high_lv, and the middle code gives 51.1 MHz at tt.
+
+Test mode dead on fast parts when cold
+--------------------------------------
+
+- **Seen:** at ff, -40 C, 1.98 V with low passives (code 78) the oscillation grew to 51 mV at V1
+  by 1.0 us and decayed to 1 mV, so osc made no edge and the count timed out at 0. ff, -40 C,
+  1.62 V (code 58) did the same, and at ff, 0 C, 1.8 V V1 held only 24 mV (testmode bench at
+  ff_cold, scratch transients of the testmode deck elsewhere, extracted core, c9b6d6b).
+- **Cause:** the single-stage error amplifier's output o rested at zero amplitude where XMl2's
+  output conductance absorbed the pair's 7:6 imbalance, at 0.11 to 0.35 V over the corners, while
+  vnref, against which o steers OTA2's current, runs from 0.15 V (ff, -40 C) to 0.39 V (ss, 85 C).
+  At ff, -40 C o rested 0.15 V above vnref and the steering returned 7 uA of 125 uA, below OTA2's
+  start. Where vnref is high, o had to climb further, which took a larger error at r, so the same
+  rest also set the amplitude (134 mV at ss, 85 C, 1.62 V). With a gain of about 30 the amplifier
+  could not make both the rest and the threshold definite.
+- **Attempt 1 (not kept):** o steered against the mirror's diode da instead of vnref. Every
+  corner started, but o settles above da, where the pair's output device runs out of Vsd, and V1
+  rose to 86 to 180 mV.
+- **Fix:** a second stage (XMo with a 5 uA load), with XCo and XRz taken from o back to o1 as a
+  Miller integrator. o rests at ground at every corner, 0.15 V or more below vnref, and the
+  threshold is the pair's ratio alone. The replica is now two followers like the pair's on a tail
+  like its own (the single W 8 replica sat 4 to 8 mV below r). o1 waits at ibias1 in filter mode,
+  because held at vdd it fed the pair from its drain (25 uA from the supply at tt in filter mode,
+  operating point). The steering tail is 100 uA, down from 140, which cut the overshoot at the
+  start from about 520 to 440 mV at ss, 85 C, 1.62 V.
+- **Mismatch:** with the gain high, a sample whose own offset exceeds the threshold never starts.
+  The loop alone with V1 held still (a DC sweep of an offset at the replica's gate, 30 samples at
+  tt): the first two-stage cut (W 2 followers, a 13:12 pair at L 1) had a threshold of 4.5 mV
+  with a sigma of 5.1 mV, 6 samples at or below zero. The followers gave 3.7 mV of that, the
+  mirror 2.4 and the pair 1.9. Followers at W 4 and 0.25 uA, L 4 tails, a W 4 L 4 mirror and a 7:6
+  pair at L 2 give 8.1 mV with a sigma of 3.1 mV at tt and 7.2 mV with 3.8 mV at ss, none of 30 at
+  or below zero. The first circuit reads 1.8 mV with 6.3 mV by the same measure. Larger followers
+  would load C1 in filter mode.
+- **Shown:** every corner and crossing starts within 215 to 465 ns (testmode bench at ss, ff and
+  the five test-mode crossings, signoff sim), with V1 at 63 to 94 mV. The start margin is 1.92 or
+  more at ff_cold, ff_cold_lv, ff_zero and ss_hot_lv (startmargin bench), and every common-mode
+  margin is 78 deg or more at ss, tt and ff (cmloop bench). The count still read 4.19% high at
+  ff_cold and 4.54% low at ss_hot_lv, which the next entry takes up.
+
+Count against the cutoff over temperature
+-----------------------------------------
+
+- **Seen:** with the loop of the previous entry fosc/fc read 0.846 at ff, -40 C and 0.782 at ss,
+  85 C, 1.62 V against 0.816 at tt, so the count with the typical factor missed 3% at ff_cold,
+  ss_hot_lv and ff_high_lv (4.19, 4.54 and 3.23%) and read 3.19% at ff (testmode bench, signoff
+  sim). The first loop gave the same ratios where it oscillated.
+- **Cause:** OTA1 and OTA3 lead by 9.3 deg at the cutoff at ff, -40 C and by 4.9 deg at ff, 85 C.
+  The lead lowers the filter's Q, so the cutoff moves against the natural frequency by 4.7% over
+  the corners, while in test mode the level loop cancels the lead with OTA2's current and the
+  oscillation moves only by about the cosine of it. C1 in test mode adds another 3.3%, at ss,
+  85 C, 1.62 V only, and the large signal 1.3% (two-port sweeps at the settled state, transients,
+  eight corners).
+- **Attempt 1 (not kept):** the amplitude. The pair at 13:12 and at 8:6 gave V1 of 73 and 144 mV
+  at tt, and fosc/fc rose with the amplitude at every corner, by 0.0001 to 0.0003 per mV, so a
+  lower amplitude hot moves the count the wrong way and no amplitude reaches the 4% needed.
+- **Attempt 2:** a MIM of 0.7 pF across V1 in test mode behind an NMOS channel gated by test_en,
+  whose resistance rises hot, slow and at the low supply and takes the capacitor off C1 there.
+  The spread of fosc/fc fell from 8.2 to 2.4%.
+- **Attempt 3:** a second capacitor behind a channel near weak inversion, set by a 1 uA diode,
+  which rises mostly with temperature. With 0.7 and 0.5 pF the spread is 1.7% over the eight
+  corners (0.697 to 0.709, tt 0.709), and the oscillation runs near 35 MHz, about 70 counts.
+- **Fix:** attempt 3 is kept (FREQUENCY TRACKING in cells/level_loop.spice), with the count factor
+  taken again at tt (1.4072). The count error reads 0.31 and 1.53% at ss and ff and 1.33, 0.11,
+  1.46, 1.60 and 1.48% at ff_cold, ff_cold_lv, ff_zero, ss_hot_lv and ff_high_lv (testmode bench,
+  signoff sim, extracted core), with V1 at 63 to 93 mV and the start within 231 to 480 ns. The
+  start margin is 1.62 to 1.78 at ss, tt and ff, and the small-signal crossing sits at 35.35 to
+  35.49 MHz at all three (startmargin bench). In filter mode the block moves the trimmed cutoff at
+  tt by -0.2% and the peaking by 0.02 dB (AC, scratch), and C1 in test mode rises by 53 to 56%
+  (caps bench), which the factor absorbs.
+- **Left:** one count is now 1.4% of the cutoff. The channels are small devices, so their
+  mismatch moves fosc by an estimated 0.7% a sigma, not yet run on mismatch samples with the
+  counter. The compensation tracks temperature, process and supply through the channels'
+  resistance, not the OTAs' lead itself.

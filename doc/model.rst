@@ -154,8 +154,9 @@ These run outside CI as make targets in the MODEL RECORDS section of the Makefil
 parameters from ``signoff sim``. Results go to build/model_records.
 
 The records below were made before the capacitance budget was redone (C1 without a MIM, C2 a PMOS
-capacitor, the common-mode damping quads, the P triode halves at 4.5 um and 60 fixed DAC units),
-and make model-records has not been run again since. The model bench itself runs in CI, and the
+capacitor, the common-mode damping quads, the P triode halves at 4.5 um and 60 fixed DAC units)
+and before the level loop's two-stage amplifier and frequency tracking, and make model-records has
+not been run again since. The model bench itself runs in CI, and the
 README gives its figures from that run.
 
 IM3 against output level
