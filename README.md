@@ -201,7 +201,7 @@ it, in build/logic, build/reset and build/flow:
 | inp, inn | in | mixer current, differential |
 | outp, outn | out | filter output, 200 fF load per side |
 | iref | in | 10 uA reference current into the block |
-| trim0 to trim7 | in | static cutoff trim, trim0 is the LSB; from code 128 on each code adds three DAC units instead of one |
+| trim0 to trim7 | in | static cutoff trim, trim0 is the LSB; from code 128 on each code adds three DAC units instead of one; a code holds only at the temperature and supply where it was found, so it is searched again by the count where the part is used |
 | test_en | in | high for test mode |
 | osc | out | squared test-mode oscillation, to the counter |
 | vdd, vss | supply | 1.62 to 1.98 V |

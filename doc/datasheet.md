@@ -45,7 +45,9 @@ and from code 128 on each code adds three.
 
 The cutoff rises monotonically with the trim code, and the code that gives 50 MHz moves with the
 corner and with mismatch (the cutoff against the trim code, in the plots below). Every part
-therefore gets its own code at test.
+therefore gets its own code at test. A code sets the cutoff only at the temperature and supply
+where it was found. At a held code the cutoff moves with both by much more than the 5% window, so
+the code is searched again, by the count, at the temperature and supply of use.
 
 The count predicts the cutoff as
 
