@@ -70,6 +70,15 @@ class Config:
     extracted: list
     schematic: list
 
+    def bench_corners(self, bench):
+        """Corners where some row takes a figure of the bench, in the configuration's order. signoff
+        runs a bench only there."""
+        wanted = set()
+        for spec in self.specs:
+            if spec.get("figure", "").split(".")[0] == bench:
+                wanted |= set(spec.get("corners", self.corners))
+        return [corner for corner in self.corners if corner in wanted]
+
 
 def load_toml(commit, path, seen=()):
     if path in seen:
@@ -266,7 +275,7 @@ def bench_corners(runs, config_name, bench):
             continue
         corners = {path.name: path for path in sorted(folder.iterdir()) if path.is_dir()}
         if run.bench is None:
-            missing = [corner for corner in run.config.corners if corner not in corners]
+            missing = [corner for corner in run.config.bench_corners(bench) if corner not in corners]
             if missing:
                 raise DatasheetError(f"{folder}: no records at {', '.join(missing)}")
         for corner, path in corners.items():

@@ -473,8 +473,7 @@ The others stand open here and in signoff/pending where they have a row.
      - medium
      - CI within its aim, with a virtual environment of its own.
      - the clean-clone CI run.
-     - open: 21.5 minutes on 8 cores for 729cd15, within the aim, but no virtual environment
-       yet.
+     - open: 36 minutes on 8 cores for 5986f6a, over the aim, and no virtual environment yet.
    * - K7
      - The failures document and this review are long.
      - low

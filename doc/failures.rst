@@ -1221,9 +1221,16 @@ Count against the cutoff over temperature
   signoff sim, extracted core), with V1 at 63 to 93 mV and the start within 231 to 480 ns. The
   start margin is 1.62 to 1.78 at ss, tt and ff, and the small-signal crossing sits at 35.35 to
   35.49 MHz at all three (startmargin bench). In filter mode the block moves the trimmed cutoff at
-  tt by -0.2% and the peaking by 0.02 dB (AC, scratch), and C1 in test mode rises by 53 to 56%
-  (caps bench), which the factor absorbs.
+  tt by -0.2% and the peaking by 0.02 dB (AC, scratch). With the wider followers the loop now
+  puts 35 to 45 fF more on each side of C1 in filter mode (caps bench at ss, tt and ff, against
+  3ab46a8), and Q at the trimmed code reads 0.724 to 0.749 against 0.715 to 0.740 before (CI run
+  of 5986f6a). C1 in test mode rises by 53 to 64% (caps bench), which the factor absorbs. In the
+  same CI run powerup at ss read 1.69 us against 0.89 us before, still within 2 us. Its cause was
+  not looked into.
 - **Left:** one count is now 1.4% of the cutoff. The channels are small devices, so their
   mismatch moves fosc by an estimated 0.7% a sigma, not yet run on mismatch samples with the
   counter. The compensation tracks temperature, process and supply through the channels'
-  resistance, not the OTAs' lead itself.
+  resistance, not the OTAs' lead itself. A retune with 0.4 and 1.15 pF and a shorter first
+  channel narrowed the spread to 1.5% (worst -1.17% against tt, at ff, 85 C, 1.62 V) but slowed
+  the oscillation to 33.7 MHz, so one count grew to 1.5% (scratch transients, eight corners). It
+  was not kept.

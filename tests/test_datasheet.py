@@ -67,6 +67,33 @@ def test_missing_trim_records_fail(tmp_path):
         datasheet.trim_corner(folder / "spec" / "trim" / "tt")
 
 
+
+def restricted_config():
+    specs = [{"name": "cutoff", "figure": "trim.fc_mhz", "min": 47.5, "corners": ["tt", "ff"]},
+             {"name": "count_error", "figure": "testmode.error_pct", "max": 3}]
+    return datasheet.Config("tafbiquad", ["tt", "ss", "ff"], specs, {"trim": {}, "testmode": {}},
+                            ["biquad_core"], ["bias_dac"])
+
+
+def test_bench_records_follow_the_rows_corners(tmp_path):
+    config = restricted_config()
+    assert config.bench_corners("trim") == ["tt", "ff"]
+    assert config.bench_corners("testmode") == ["tt", "ss", "ff"]
+    assert config.bench_corners("caps") == []
+    folder = write_run(tmp_path / "tafbiquad")
+    for corner in ("ff", "tt"):
+        (folder / "spec" / "trim" / corner).mkdir(parents=True)
+    (run,) = datasheet.find_runs([tmp_path], {"tafbiquad": config})
+    assert list(datasheet.bench_corners([run], "tafbiquad", "trim")) == ["tt", "ff"]
+
+
+def test_bench_records_missing_at_a_rows_corner_fail(tmp_path):
+    folder = write_run(tmp_path / "tafbiquad")
+    (folder / "spec" / "trim" / "tt").mkdir(parents=True)
+    (run,) = datasheet.find_runs([tmp_path], {"tafbiquad": restricted_config()})
+    with pytest.raises(datasheet.DatasheetError, match="no records at ff"):
+        datasheet.bench_corners([run], "tafbiquad", "trim")
+
 # TABLE
 def test_worst_margin_in_both_orders():
     spec = {"min": 47.5, "max": 52.5}

@@ -23,79 +23,86 @@ counter reads that oscillation against a 20 MHz clock, so a tester can read the 
 
 ## Results
 
-Every figure below comes from the CI run of a clean clone of 3ab46a8 (`.ci/run`, 29.5 minutes on 8
+Every figure below comes from the CI run of a clean clone of 5986f6a (`.ci/run`, 36 minutes on 8
 cores with an empty HOME, green), with the core simulated as extracted from its layout (capacitance only) and the bias DAC,
 comparator and level loop from their schematics. The sign-off's own tables call these rows "on
 the schematic", because those three blocks are schematics. Corners are ss (1.62 V, -40 C, high
-passives), tt (1.8 V, 27 C) and ff (1.98 V, 85 C, low passives); the crossings ss_low, ff_high and
-ff_high_lv are the corners of signoff/crossings.toml. The rows that miss stand in signoff/pending
+passives), tt (1.8 V, 27 C) and ff (1.98 V, 85 C, low passives). The crossings are the corners of
+signoff/crossings.toml: ss_low, ff_high and ff_high_lv, where the passives and the transistors pull
+apart, and the test mode's ff_cold and ff_cold_lv (ff at -40 C, 1.98 and 1.62 V), ff_zero (ff at
+0 C, 1.8 V) and ss_hot_lv (ss at 85 C, 1.62 V). The rows that miss stand in signoff/pending
 with their reasons, and so do the open findings of the design review. The datasheet
 (doc/datasheet.md) gives every row of every configuration at each corner with its margin, generated
 from the same run. Where the table gives one figure, it is the worst over the corners.
 
 The response is maximally flat (Butterworth). A two-pole fit of the trim bench's response at the
-trimmed code (measure/twopole.py) gives Q 0.715 to 0.735 at ss, tt and ff and 0.715 to 0.740 at
-the crossings, with at most 0.06 dB of passband peaking, against Q 0.707 within 0.05 and at most
-0.25 dB (own rows flat_q and flat_peaking).
+trimmed code (measure/twopole.py) gives Q 0.724 to 0.746 at ss, tt and ff and 0.724 to 0.749 at
+the passives crossings, with at most 0.08 dB of passband peaking, against Q 0.707 within 0.05 and
+at most 0.25 dB (own rows flat_q and flat_peaking).
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
-| cutoff, trimmed | 47.5 to 52.5 MHz | 49.95 to 50.01 | ss, tt, ff | met |
-| largest trim step | at most 4% | 1.11% | ff | met |
-| cutoff at code 128 | 45 to 55 MHz | 51.10 | tt | met |
-| function (150 MHz against 5 MHz) | at least 15 dB | 18.28 | ss | met |
+| cutoff, trimmed | 47.5 to 52.5 MHz | 50.00 to 50.11 | ss, tt, ff | met |
+| largest trim step | at most 4% | 1.10% | ff | met |
+| cutoff at code 128 | 45 to 55 MHz | 50.97 | tt | met |
+| function (150 MHz against 5 MHz) | at least 15 dB | 18.40 | ss | met |
 | input noise at 10 MHz | at most 10 pA/rtHz | 8.22 | ff | met |
-| IM3, two tones of 150 mV | at most -40 dBc | -34.86 (-38.07 at best) | ss | missed, pending |
+| IM3, two tones of 150 mV | at most -40 dBc | -34.79 (-37.95 at best) | ss | missed, pending |
 | offset sigma, code 0 / 255 (30 samples) | at most 6 mV | 5.15 / 2.70 | ss | met |
 | power, filter mode | at most 1.8 mW | 1.23 | tt | met |
-| phase margin, V1 loop, filter / test | at least 50 deg | 83.0 / 74.0 | tt / ss | met |
-| phase margin, Vout loop, filter / test | at least 50 deg | 84.9 / 79.2 | ss | met |
-| phase margin in test mode, level loop held, V1 / Vout (own rows) | at least 50 deg | 77.2 / 71.2 | ss | met |
-| powerup | at most 2 us | 0.89 | ss | met |
-| count error | at most 3% | 2.22% | ff | met |
-| oscillation start | at most 1000 ns | 468 | ss | met |
-| model cutoff against the transistors, same code | at most 3% | 0.31% | tt | met (model) |
-| model cutoff at code 128 (own row) | 45 to 55 MHz | 50.90 | tt | met (model) |
+| phase margin, V1 loop, filter / test | at least 50 deg | 83.4 / 91.5 | tt | met |
+| phase margin, Vout loop, filter / test | at least 50 deg | 84.8 / 82.4 | ss | met |
+| phase margin in test mode, level loop held, V1 / Vout (own rows) | at least 50 deg | 90.8 / 78.7 | tt / ss | met |
+| powerup | at most 2 us | 1.69 | ss | met |
+| count error | at most 3% | 1.53% | ff | met |
+| oscillation start | at most 1000 ns | 480 | ss | met |
+| model cutoff against the transistors, same code | at most 3% | 0.23% | tt | met (model) |
+| model cutoff at code 128 (own row) | 45 to 55 MHz | 50.81 | tt | met (model) |
 | counter bench failures, outputs unknown after reset | 0, 0 | 0, 0 | RTL | met |
 | counter setup / hold slack, route violations | at least 0 ns, 0 | 1.475 / 0.219 ns, 0 | own slow and fast corners | met |
 | trim yield (500 samples, stretch) | at least 0.97 | 1.0 | ss | met |
-| Q at the trimmed code (own row) | 0.657 to 0.757 | 0.715 to 0.735 | ss, tt, ff | met |
-| passband peaking (own row) | at most 0.25 dB | 0.055 | tt | met |
-| start margin (own row) | at least 1.4 | 1.95 | ff | met |
-| cutoff at the crossings (own row) | 47.5 to 52.5 MHz | 49.96 to 50.00 | crossings | met |
-| Q and peaking at the crossings (own rows) | 0.657 to 0.757, 0.25 dB | 0.715 to 0.740, 0.059 dB | crossings | met |
-| start margin at the crossings (own row) | at least 1.4 | 1.96 | ss_low | met |
-| IM3 at the crossings (own row) | at most -40 dBc | -34.86 | ss_low | missed, pending |
+| Q at the trimmed code (own row) | 0.657 to 0.757 | 0.724 to 0.746 | ss, tt, ff | met |
+| passband peaking (own row) | at most 0.25 dB | 0.079 | tt | met |
+| start margin (own row) | at least 1.4 | 1.62 | ff | met |
+| cutoff at the crossings (own row) | 47.5 to 52.5 MHz | 49.99 to 50.12 | passives crossings | met |
+| Q and peaking at the crossings (own rows) | 0.657 to 0.757, 0.25 dB | 0.724 to 0.749, 0.082 dB | passives crossings | met |
+| start margin at the crossings (own row) | at least 1.4 | 1.53 | ff_high_lv | met |
+| IM3 at the crossings (own row) | at most -40 dBc | -34.79 | ss_low | missed, pending |
+| count error at the test mode's crossings (own row) | at most 3% | 1.60% | ss_hot_lv | met |
+| oscillation start, fast and cold (own row) | at most 1000 ns | 269 | ff_cold_lv | met |
 
 All four planted faults were caught in that run: C2 at half size fails the centre row and the
 model's centre row, OTA1 sensing its own vn fails pm_out, a mis-sized capacitor in the layout
 fails LVS, and a 39-cycle gate fails the counter bench. The latch and cutoff-spread rows of
 signoff/mismatch.toml are in the datasheet.
 
-IM3 misses by 5.1 dB at ss. Balancing the OTA's N and P triode halves reached -42.0 dBc at ss and
+IM3 misses by 5.2 dB at ss. Balancing the OTA's N and P triode halves reached -42.0 dBc at ss and
 met every corner, but it spread the cutoff at a fixed code by 2.55% on mismatch samples, against
 1.5%, because the common-mode loops' offset moves the two halves' overdrives apart. The triodes
 therefore stay N-heavy, and the attempts are in the design review's capacitance budget and the
 failures document.
 
-C1 and C2 at 50 MHz, a side, at the trimmed codes, from the caps bench (signoff sim on b387129,
-whose circuit is that of 3ab46a8, extracted core):
+In test mode the level loop holds V1 at 63 to 93 mV peak differential, a third of OTA1's linear
+range or less, at every corner and test-mode crossing, and the oscillation runs at 0.699 to 0.711
+of the trimmed cutoff (testmode bench, same run). Its error amplifier has two stages, so its output
+rests at ground at zero amplitude and every corner starts. Two capacitors on V1 behind NMOS channels
+keep fosc/fc over temperature and supply, because the filter's Q follows the OTAs' phase lead,
+which the test mode does not see. The count factor, 1.4072 in benches/count_factor.txt, was taken
+at tt on d089fb0 by make count-factor, whose circuit is that of 5986f6a.
+
+C1 and C2 at 50 MHz, a side, at the trimmed codes, from the caps bench (signoff sim on d089fb0,
+whose circuit is that of 5986f6a, extracted core):
 
 | corner | code | C1 filter (fF) | C1 change to test mode | C2 filter (fF) | C2 change to test mode |
 |---|---|---|---|---|---|
-| ss | 30 | 1442 | +34.4% | 1376 | +1.03% |
-| tt | 119 | 1463 | +30.5% | 1606 | +0.76% |
-| ff | 173 | 1495 | +30.5% | 1670 | +0.83% |
-| ss_low | 30 | 1443 | +35.3% | 1376 | +1.01% |
-| ff_high | 173 | 1496 | +30.1% | 1670 | +0.83% |
-| ff_high_lv | 208 | 1500 | +32.0% | 1632 | +0.84% |
+| ss | 31 | 1477 | +64.3% | 1377 | +1.00% |
+| tt | 120 | 1500 | +56.3% | 1606 | +0.76% |
+| ff | 174 | 1540 | +53.2% | 1670 | +0.83% |
 
-C1 rises in test mode because OTA2's gates lose the bootstrap of its degeneration. The count
-factor (1.2225, taken at tt on 5e4c818, whose trimmed state differs from 3ab46a8 only in the code)
-absorbs the constant part, and the count error above carries the rest. The pending rows
-testmode_amplitude and crossing_count_error_ff_lv give their figures with the runs that made them.
-The crossings' figures for the other benches in doc/crossings.rst come from a run of make
-crossings on 64c8128, before the capacitance budget was redone.
+C1 rises in test mode because OTA2's gates lose the bootstrap of its degeneration and the tracking
+capacitors join V1, and the count factor absorbs the constant part. The crossings' figures for the
+other benches in doc/crossings.rst come from a run of make crossings on 64c8128, before the
+capacitance budget was redone.
 
 ## Layout
 
@@ -143,8 +150,8 @@ drawing of 6b936b6, V1p and V1n gained 16 and 18 fF of wiring and each Vout node
 of it outside the OTAs. The figures include the OTAs' own wiring, about 160 fF on each V1 node and
 113 fF on each Vout node, which the core's placement cannot change. OTA2's outputs (102 and 94 fF)
 and the bridge dummy's drains (62 and 68 fF) sit behind switches that conduct in filter mode, so
-they add to C1 as well. In the same run the extracted core trims to 50.08, 49.96 and 49.99 MHz at
-codes 48, 115 and 172 at ss, tt and ff, and the middle code gives 51.78 MHz at tt. `make layout`
+they add to C1 as well. In the same run the extracted core trims to 50.11, 50.00 and 50.02 MHz at codes
+31, 120 and 174 at ss, tt and ff. `make layout`
 takes about 13 s. Magic writes one device a finger, so the configurations simulate its netlist with
 the fingers joined again (layout/merge_fingers.py), which made the transients about eight times
 faster.
@@ -188,7 +195,7 @@ it, in build/logic, build/reset and build/flow:
 | cells/biquad_core.spice | three OTAs, a PMOS capacitor a side for C2, common-mode damping quads at V1 and Vout, test-mode switches, OTA2's test-mode bias, poly shunt, bridge dummy, cross clamps and a sense-node recovery detector |
 | cells/bias_dac.spice | reference mirrors with a start-up, 8-bit tune DAC, replica for vtune_n, vtune_p and vnref (typed out by cells/bias_dac.py) |
 | cells/comparator.spice | NMOS pair with mirror load and output gates, off and clamped in filter mode |
-| cells/level_loop.spice | test-mode level loop: rectifier and replica at V1, integrating error amplifier, OTA2 bias current steered by it, off in filter mode |
+| cells/level_loop.spice | test-mode level loop: rectifier and replica at V1, two-stage integrating error amplifier, OTA2 bias current steered by it, capacitors on V1 behind channels that keep fosc/fc over temperature and supply, off in filter mode |
 | cells/tafbiquad.spice | top netlist with the crossed common-mode links |
 | rtl/osc_counter.sv | 40-cycle gate, osc-domain counter, clear, acknowledge and time-out |
 | model/ | Python model of the filter: cutoff, Q, transimpedance, noise, IM3 and test-mode frequency from block parameters |
@@ -210,7 +217,8 @@ it, in build/logic, build/reset and build/flow:
 
 The project needs the `signoff` tool, which judges each configuration in signoff/: the
 specification's locked rows in signoff/tafbiquad.toml, and rows of our own in
-signoff/crossings.toml (the trim bench where passives and transistors pull apart) and
+signoff/crossings.toml (the trim bench where passives and transistors pull apart, and the test
+mode at its temperature and supply ends) and
 signoff/mismatch.toml (start-up latch and cutoff spread on mismatch samples at ss), and the drawn
 core's DRC, LVS and trimmed cutoff in signoff/biquad_core.toml. Its last line is the verdict, and
 only SIGNOFF PASS is signed off.
