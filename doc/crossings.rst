@@ -21,11 +21,11 @@ The figures below were taken before the capacitance budget was redone (C1 withou
 capacitor, the common-mode damping quads, the P triode halves at 4.5 um and 60 fixed DAC units),
 and make crossings has not been run again since.
 
-The trim, caps and startmargin benches also run in CI at every corner of signoff/crossings.toml,
-the im3 bench at ss_low, ff_high and ff_high_lv (ff, 85 C, 1.62 V, high passives), and the
-testmode bench at the test mode's crossings: ff at -40 C with 1.98 and 1.62 V (ff_cold,
-ff_cold_lv, low passives), ff at 0 C, 1.8 V (ff_zero), ss at 85 C, 1.62 V (ss_hot_lv, high
-passives) and ff_high_lv. The README gives their figures.
+The trim and im3 benches also run in CI at ss_low, ff_high and ff_high_lv (ff, 85 C, 1.62 V,
+high passives), as rows of signoff/crossings.toml. The startmargin bench runs there and at ff at
+-40 C with 1.98 and 1.62 V (ff_cold, ff_cold_lv, low passives), and the testmode bench at ff_cold,
+ff_cold_lv, ff at 0 C, 1.8 V (ff_zero), ss at 85 C, 1.62 V (ss_hot_lv, high passives) and
+ff_high_lv. The caps bench has no row there and does not run in CI. The README gives the figures.
 
 Results
 -------

@@ -401,7 +401,7 @@ the extracted core, ff under mismatch or the counter.
      - At ff, -40 C o rested above vnref, so OTA2 stayed below its start and the count read 0.
      - fault
      - Two-stage error amplifier, o rests at ground.
-     - count_error, osc_start, start_margin at ff_cold, ff_cold_lv, ff_zero.
+     - count_error at ff_cold, ff_cold_lv, ff_zero; osc_start, start_margin at the first two.
      - fixed.
    * - L9
      - fosc/fc fell from 0.846 (ff, -40 C) to 0.782 (ss, 85 C, 1.62 V).
